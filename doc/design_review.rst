@@ -1,0 +1,69 @@
+Design review
+=============
+
+The receiver's architecture was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner. Each finding below is a case that failed, the fix that the architecture took, and the test or run that now covers it. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With the threshold at the idle level of the AC-coupled ``amp``, a 0 then a 1 after the carrier settles leaves ``amp`` 25 mV below ``vcm``, inside the hysteresis window, so every later 1 reads 0.
+     - serious
+     - The slicer compares ``amp`` with ``vth`` = ``vcm`` + Voff, two taps of one resistor string in bias_ref; ``thr[1:0]`` selects Voff for 10 % and 5 % index.
+     - ``decode`` at every corner, with a pattern that opens on an isolated modulated bit; it prints ``margin_mv``, the smallest distance from a level to a trip point.
+   * - 2
+     - The carrier's arrival drives ``amp`` into the rail, and a pseudo-resistor alone leaves about 0.5 V of it 50 us later at ss_cold.
+     - serious
+     - settle_ctl closes a switch across Cf from power-up until ``ready`` plus a hold, and for 10 to 20 us after the carrier arrives; ``field`` is an output.
+     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner. The 1 ms idle run and the model's idle-length sweep are not built yet (listed in ``signoff/pending``).
+   * - 3
+     - The reconstruction of H from H-infinity, T and Tn is an identity, so it passes a reversed injection (T of 0.497 at 180 degrees, error 6e-15 dB).
+     - serious
+     - The extractor fails unless T is real and positive within 10 degrees at the lowest frequency and crosses unity. H is compared with a separate run of the top without the probe.
+     - ``tests/test_gft.py``: ez and jz reversed in each known-answer circuit must fail. The planted fault that reverses jz in the gft deck is not built yet.
+   * - 4
+     - Taking the phase of T as 0 degrees in the band adds about 90 degrees: a loop with a true margin of 52.6 degrees reads 143.
+     - serious
+     - The phase is unwrapped from the lowest frequency, where T is real and positive, and never re-referenced.
+     - ``tests/test_gft.py``: two poles give 52.6 +- 1 degrees, one pole 90 +- 1 degrees; a three-pole loop gives a negative margin.
+   * - 5
+     - The (I - E)^-1 form of H0 is singular where the forward side of the probe is a one-port, as a MOS gate nearly is.
+     - moderate
+     - H0 = H-infinity T / Tn, printed as derived, for the receiver. The known-answer tests take H0 from a run with the forward transconductance at zero.
+     - ``tests/test_gft.py``: with 10 kOhm at the probe, H0 Tn equals H-infinity T within 0.1 dB against the zero-gain run.
+   * - 6
+     - A 1 us supply ramp pushes about 90 nA through the reference's diode device, so it starts without its start-up circuit and the start-up row could pass with it removed.
+     - serious
+     - The start-up bench also starts from the zero-current state at full supply, and from a 1 ms ramp, and prints the start-up branch's current after lock.
+     - ``startup`` at every corner; the planted fault ``startup_device_deleted`` must fail the ``startup`` row.
+   * - 7
+     - ngspice's gmin (1 pS a junction) swamps a pseudo-resistor of 1.6 to 16 TOhm at ss_cold, and junction leakage to a well at ``vdd`` puts ``amp`` at the rail at 85 C.
+     - serious
+     - The pseudo-resistor's wells are tied to its own terminals; the leakage offset budget is 20 mV at 85 C. See the gmin note in the README.
+     - ``gft`` prints ``amp_offset_mv`` at every corner; the operating point was compared at default gmin and at 1e-15 at ss_cold and at ss with 85 C.
+   * - 8
+     - The mismatch budget was the whole 2 mV limit on mean +- 3 sigma of 30 samples, whose sigma can read 1.21 times high, so a design that just meets it fails about half the time.
+     - moderate
+     - Budget 3 sigma at most 1.2 mV and mean at most 0.3 mV at ``det``; the trim's mid code adds exactly nothing (sign and magnitude, no current at magnitude 0).
+     - ``threshold`` prints its error per sample. The 300-sample make target comes with the drawn core.
+   * - 9
+     - A detector conversion gain of 0.8 is at the native follower's ceiling (0.72 to 0.74 below L = 0.6 um).
+     - moderate
+     - Budget 0.72; nfet_03v3_nvt with 0.6 <= L <= 0.908 um; coupling capacitor at least 50 times the gate node; Voff sized from the smallest step.
+     - env_det runs at 300 and 245 mVpk at every corner (see the README); the model's use of the gain comes with the model.
+   * - 10
+     - The correlator wakes with no modulation: on carrier loss ``amp`` rails and the register walks to 0x0000, so pattern 0xFF00 with ``max_errors`` = 0 matches.
+     - moderate
+     - The correlator arms only after 16 bits since reset or ``clear`` with ``field`` high.
+     - Comes with the correlator and its logic bench (listed in ``signoff/pending``).
+   * - 11
+     - The low-pass budget claimed that edges settle within a tenth of a bit; at 250 kHz an edge reaches only 77 % in 0.94 us.
+     - minor
+     - Budget restated as a 10-90 % rise of 0.6 to 1.4 us, under 15 % of a bit.
+     - ``decode`` prints ``margin_mv`` and ``delay_us``.
