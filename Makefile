@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff
+.PHONY: install demo test pytest signoff decode-ramp gmin history-stimulus
 
 install: $(VENV)/installed
 
@@ -31,3 +31,18 @@ signoff: install
 		signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# outside CI: decode after a 1 ms supply ramp with the carrier already on
+decode-ramp: install
+	signoff sim benches/long.toml decode_ramp --corner tt --out build/signoff/decode_ramp_tt | tee build/decode_ramp_tt.log
+
+# outside CI: gft and operating point at default gmin and at 1e-15, cold and hot
+gmin: install
+	@for config in gmin_default gmin_low; do for corner in ss_cold ss_hot; do \
+		echo "== $$config $$corner"; \
+		signoff sim benches/$$config.toml gft --corner $$corner --out build/signoff/$${config}_$$corner || true; \
+	done; done 2>&1 | tee build/gmin.log
+
+# retype the history bench's stimulus after editing benches/stimulus.py
+history-stimulus:
+	python3 benches/stimulus.py benches/history_stimulus.spice

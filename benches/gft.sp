@@ -20,7 +20,8 @@ vez sum_x sum_y dc 0 ac 0
 ijz 0 sum_x dc 0 ac 0
 xcore sum_x vcm amp vth vdd 0 0 0 vdd 0 rx_data_a ibias_ota ibias_slc vdd 0 rx_core
 xctl det idle ready settle field_a ibias_ctl vdd 0 settle_ctl
-xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl vcm vth ready vdd 0 bias_ref
+xrst amp vcm rx_data_a field_a settle sum_y ibias_rst vdd 0 bb_restore
+xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd 0 bias_ref
 
 * estimated wire loads, as in prowl_wake_rx
 cw_det det 0 4f
@@ -35,6 +36,7 @@ cw_ibias_det ibias_det 0 2f
 cw_ibias_ota ibias_ota 0 3f
 cw_ibias_slc ibias_slc 0 3f
 cw_ibias_ctl ibias_ctl 0 2f
+cw_ibias_rst ibias_rst 0 2f
 
 * probe-free receiver, the top itself
 rcoil_b emf coil_mid_b {rcoil}

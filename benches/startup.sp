@@ -8,7 +8,7 @@
 vsup vdd 0 pwl(0 {held*vdd} {ramp} {vdd})
 
 * reference at thr 10
-xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl vcm vth ready vdd 0 bias_ref
+xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd 0 bias_ref
 
 * bias terminations of the blocks, each behind a current probe
 vprobe_det ibias_det det_gate 0
@@ -19,6 +19,8 @@ vprobe_slc ibias_slc slc_gate 0
 xload_slc slc_gate slc_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vprobe_ctl ibias_ctl ctl_gate 0
 xload_ctl ctl_gate ctl_gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vprobe_rst ibias_rst rst_gate 0
+xload_rst rst_gate rst_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate loads on vcm and vth
 xload_vcm_p vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,6 +37,7 @@ cw_ibias_det ibias_det 0 2f
 cw_ibias_ota ibias_ota 0 3f
 cw_ibias_slc ibias_slc 0 3f
 cw_ibias_ctl ibias_ctl 0 2f
+cw_ibias_rst ibias_rst 0 2f
 cw_vcm vcm 0 3f
 cw_vth vth 0 3f
 cw_ready ready 0 2f

@@ -9,15 +9,20 @@ vsup vdd 0 dc {vdd}
 * det from a source with the detector's output resistance
 * hold, then slow ramps through the upper and the lower trip point
 vdet det_src 0 dc 0.9 ac 0 pwl(
-+ 0 0.9 20u 0.9 22u 0.885 122u 0.870 124u 0.875 224u 0.890 226u 0.9 )
++ 0 0.9 60u 0.9 62u 0.885 162u 0.870 164u 0.875 264u 0.890 266u 0.9 )
 rdet det_src det {rdet}
 
 * settle closed for the first 10 us of the transient, then open; open at the operating point
 vsettle settle 0 dc 0 pwl(0 {vdd} 10u {vdd} 10.05u 0)
 
+* carrier present from 10 to 60 us, so the restore sets the rest level, then parked for the ramps
+* The restore would follow a 100 us ramp, so the trip points are found with it parked on its rest.
+vfield field 0 dc 0 pwl(0 0 10u 0 10.05u {vdd} 60u {vdd} 60.05u 0)
+
 xfb det sum amp settle vdd 0 bb_fbnet
 xcore sum vcm amp vth vdd 0 0 0 vdd 0 rx_data ibias_ota ibias_slc vdd 0 rx_core
-xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl vcm vth ready vdd 0 bias_ref
+xrst amp vcm rx_data field settle sum ibias_rst vdd 0 bb_restore
+xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd 0 bias_ref
 
 * the other blocks' bias inputs
 xn_det ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,12 +47,12 @@ let gain = abs(v(amp) / v(det))
 print gain
 
 * trip points of amp, found on slow ramps
-tran 20n 230u 0 50n
+tran 20n 270u 0 50n
 let vhalf = 0.5 * v(vdd)[0]
-meas tran amp_rest find v(amp) at=19.5u
-meas tran det_rest find v(det) at=19.5u
-meas tran t_upper when v(rx_data)=$&vhalf fall=1 from=22u to=122u
-meas tran t_lower when v(rx_data)=$&vhalf rise=1 from=124u to=224u
+meas tran amp_rest find v(amp) at=59.5u
+meas tran det_rest find v(det) at=59.5u
+meas tran t_upper when v(rx_data)=$&vhalf fall=1 from=62u to=162u
+meas tran t_lower when v(rx_data)=$&vhalf rise=1 from=164u to=264u
 meas tran amp_upper find v(amp) at=$&t_upper
 meas tran amp_lower find v(amp) at=$&t_lower
 meas tran det_upper find v(det) at=$&t_upper

@@ -8,32 +8,17 @@ XBD ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XTN bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTD bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail source, four units for 1 uA
-XT1 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT4 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail source, four fingers for 1 uA
+XT tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=4 l=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * input pair, 0.5 uA a side in weak inversion
 * lvt keeps the tail in saturation at 1.62 V and -20 C, and 96 um2 a side sets the offset near 1.5 mV sigma
-XIP1 fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIP2 fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIP3 fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIP4 fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN1 fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN2 fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN3 fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN4 fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XIP fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 nf=4 l=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XIN fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 nf=4 l=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 
-* folding sinks, four units each for 1 uA
-XSP1 fold_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP2 fold_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP3 fold_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP4 fold_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN1 fold_n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN2 fold_n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN3 fold_n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN4 fold_n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* folding sinks, four fingers each for 1 uA
+XSP fold_p ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XSN fold_n ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * nmos cascodes, weak inversion for a low output floor
 XCNP mirror cas_n fold_p vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,11 +28,9 @@ XCNN out cas_n fold_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XCPP mirror cas_p top_p vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCPN out cas_p top_n vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wide-swing top mirror, two units a side for 0.5 uA
-XMP1 top_p mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 top_p mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1 top_n mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 top_n mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide-swing top mirror, two fingers a side for 0.5 uA
+XMP top_p mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMN top_n mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * nmos cascode bias, long diode puts the sinks near 0.18 V
 XBNP cas_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

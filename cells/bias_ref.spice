@@ -1,18 +1,11 @@
 * prowl-wake bias reference
 
-.subckt bias_ref thr1 thr0 ibias_det ibias_ota ibias_slc ibias_ctl vcm vth ready vdd vss
+.subckt bias_ref thr1 thr0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd vss
 
 * beta-multiplier pair
-* 1:8 units at 500 nA a branch, 70 mV apart in Vgs
+* 1:8 fingers at 500 nA a branch, 70 mV apart in Vgs
 Xpair_unit gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide1 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide2 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide3 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide4 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide5 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide6 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide7 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpair_wide8 drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpair_wide drain_wide gate_n source_wide vss sky130_fd_pr__nfet_01v8 w=40 nf=8 l=2 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * degeneration, 140 kohm
 Xdegen1 source_wide degen_mid vss sky130_fd_pr__res_high_po w=0.35 l=71.5
@@ -24,17 +17,16 @@ Xcas_unit cascode_n cascode_n gate_n vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45
 Xcas_wide gate_p cascode_n drain_wide vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos mirror
-* two units a branch, lvt as the regular pfet needs 1.1 V at ss_cold
-Xmirror_in1 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmirror_in2 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmirror_feed1 cascode_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmirror_feed2 cascode_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two fingers a branch, lvt as the regular pfet needs 1.1 V at ss_cold
+Xmirror_in gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 nf=2 l=12 ad=1.74 as=1.74 pd=13.16 ps=13.16
+Xmirror_feed cascode_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 nf=2 l=12 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * bias outputs, one unit each
 Xout_det ibias_det gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_ota ibias_ota gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_slc ibias_slc gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_ctl ibias_ctl gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xout_rst ibias_rst gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * stall sense
 * ten long pfets pull up with 30 to 80 nA, far below what the sense device sinks once the pair runs
@@ -71,11 +63,8 @@ Xready_inv2_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * ctat current
 * The diode's Vgs over 14 bars gives about 290 nA at tt, falling with temperature while the pair current rises.
-* four half units, long, as Voff follows the difference of the feeds
-Xctat_feed1 ctat gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xctat_feed2 ctat gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xctat_feed3 ctat gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xctat_feed4 ctat gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* four half-unit fingers, long, as Voff follows the difference of the feeds
+Xctat_feed ctat gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 nf=4 l=20 ad=2.9 as=2.9 pd=22.32 ps=22.32
 Xctat_diode ctat ctat vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xctat_res1 ctat ctat1 vss sky130_fd_pr__res_high_po w=0.35 l=124
 Xctat_res2 ctat1 ctat2 vss sky130_fd_pr__res_high_po w=0.35 l=124
@@ -93,13 +82,9 @@ Xctat_res13 ctat12 ctat13 vss sky130_fd_pr__res_high_po w=0.35 l=124
 Xctat_res14 ctat13 vss vss sky130_fd_pr__res_high_po w=0.35 l=124
 
 * string current
-* Five half units less the diode's copy leave half a unit plus the ctat current, about 400 nA at tt.
+* Five half-unit fingers less the diode's copy leave half a unit plus the ctat current, about 400 nA at tt.
 * The sum holds within 2% over the corners, so vcm and vth do too.
-Xstring_feed1 tap250 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xstring_feed2 tap250 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xstring_feed3 tap250 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xstring_feed4 tap250 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xstring_feed5 tap250 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xstring_feed tap250 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 nf=5 l=20 ad=3.625 as=3.625 pd=27.9 ps=27.9
 Xstring_sink tap250 ctat vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * resistor string

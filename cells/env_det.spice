@@ -7,17 +7,13 @@
 Xterm ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * droop sink
-* three units, 3 x ibias, to fall 45 mV in about 0.25 us into 4 pF
-Xsink1 det ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xsink2 det ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xsink3 det ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* three fingers, 3 x ibias, to fall 45 mV in about 0.25 us into 4 pF
+Xsink det ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 nf=3 l=8 ad=0.435 as=0.435 pd=4.74 ps=4.74
 
 * peak follower
-* three native units at the replica's current density
+* three native fingers at the replica's current density
 * longest allowed length for the lowest drain conductance
-Xfollow1 vdd gate det vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfollow2 vdd gate det vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfollow3 vdd gate det vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfollow vdd gate det vss sky130_fd_pr__nfet_03v3_nvt w=12 nf=3 l=0.9 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * idle replica
 * one follower unit and one sink unit, gate on the bias without carrier

@@ -2,17 +2,11 @@
 
 .subckt settle_ctl det idle ready settle field ibias vdd vss
 
-* terminate ibias, four units of 62.5 nA
-Xterm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xterm2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xterm3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xterm4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* terminate ibias, four fingers of 62.5 nA each
+Xterm ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
-* sink the comparator tail, four units for 250 nA
-Xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink the comparator tail, four fingers for 250 nA
+Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * compare det with idle
 * 16 um2 a side for about 3 mV of offset sigma, wide for headroom above the tail at ss_cold
@@ -66,12 +60,10 @@ Xpbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 Xhold_reset hold_ramp ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * discharge it at 62.5 nA while ready is high
-* Two parallel pairs in series give one unit's current with half its mismatch.
+* Two double-width devices in series give one unit's current with half its mismatch.
 Xhold_enable hold_ramp ready hold_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_sink1 hold_sink ibias hold_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_sink2 hold_sink ibias hold_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_sink3 hold_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_sink4 hold_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_sink_top hold_sink ibias hold_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xhold_sink_bottom hold_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * set the hold, about 0.36 pF
 * The ramp falls from vdd to one nmos threshold, so the high MIM corner offsets the
@@ -92,10 +84,8 @@ Xshot_reset shot_ramp field vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12
 
 * discharge it at 62.5 nA while field is high
 Xshot_enable shot_ramp field shot_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshot_sink1 shot_sink ibias shot_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xshot_sink2 shot_sink ibias shot_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xshot_sink3 shot_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xshot_sink4 shot_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xshot_sink_top shot_sink ibias shot_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xshot_sink_bottom shot_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * set the one-shot, about 0.78 pF
 Xshot_cap shot_ramp vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6

@@ -6,40 +6,24 @@
 Xterm ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail sources
-* two units each, 2 x ibias per pair, equal so the hysteresis pair mirrors the main pair
-Xtail_main1 tail_main ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtail_main2 tail_main ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtail_aux1 tail_aux ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtail_aux2 tail_aux ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two fingers each, 2 x ibias per pair, equal so the hysteresis pair mirrors the main pair
+Xtail_main tail_main ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=2 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xtail_aux tail_aux ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=2 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * main input pair
 * four fingers a side, 16 um2 per side for about 1.2 mV of offset sigma
-Xin1 mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xin2 mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xin3 mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xin4 mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref1 stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref2 stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref3 stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref4 stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xref stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * hysteresis pair
 * a copy of the main pair, so its input step moves the trip point one for one
-Xhys1 mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhys2 mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhys3 mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhys4 mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmid1 stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmid2 stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmid3 stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmid4 stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhys mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xmid stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * load mirror
 * long channel keeps its mismatch small at the input
-Xload_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_diode2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_out1 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_out2 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=8 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xload_out stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=8 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * second stage
 * half a load side against one ibias unit, balanced at the trip point

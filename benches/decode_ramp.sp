@@ -1,0 +1,100 @@
+* prowl-wake decode_ramp: the 16-bit pattern after a 1 ms supply ramp with the carrier already on
+.include ../cells/prowl_wake_rx.spice
+.include ../cells/rx_core.spice
+
+.param vdd=1.8 coil_vpk=0.3 mod_index=0.1
+.param qcoil=20 fcarrier=13.56meg lcoil=1u rcoil=4.26 ctune=135.6p
+.param va={coil_vpk/qcoil} vb={coil_vpk/qcoil*(1-mod_index)/(1+mod_index)}
+
+* supply, 1 ms ramp
+vsup vdd 0 pwl(0 0 1m {vdd})
+
+* trims: trim_os 1000, hys 10, thr 10
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+
+* carrier envelope: on from the start, pattern 0111 1010 0001 0110 from 1075 us, 0 = modulated
+venv envelope 0 pwl(
++ 0.0000u {va} 1075.0000u {va} 1075.0500u {vb} 1084.4395u {vb}
++ 1084.4895u {va} 1122.1976u {va} 1122.2476u {vb} 1131.6372u {vb}
++ 1131.6872u {va} 1141.0767u {va} 1141.1267u {vb} 1178.8348u {vb}
++ 1178.8848u {va} 1188.2743u {va} 1188.3243u {vb} 1197.7139u {vb}
++ 1197.7639u {va} 1216.5929u {va} 1216.6429u {vb} 1226.0324u {vb}
++ 1226.0824u {va} )
+
+* coil: induced voltage in series with L and R, tuning capacitor across its ends
+bemf emf 0 v = v(envelope) * sin(6.283185307 * fcarrier * time)
+rcoil emf coil_mid {rcoil}
+lcoil coil_mid rf_in {lcoil}
+ctune rf_in 0 {ctune}
+
+* digital inputs that read rx_data and field
+xload_data rx_data 0 0 vdd vdd rx_data_b sky130_fd_sc_hd__inv_1
+xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
+
+.control
+save v(vdd) v(rf_in) v(rx_data) v(field) v(xrx.amp) v(xrx.vcm) v(xrx.vth) i(vsup)
+tran 2n 1250u 0 2n
+
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+let tbit = 9.43952802e-6
+
+* coil amplitude and supply current
+meas tran coil_peak max v(rf_in) from=1060u to=1074u
+let coil_vpk_mv = 1000 * coil_peak
+print coil_vpk_mv
+meas tran idd_idle avg i(vsup) from=1015u to=1025u
+meas tran idd_receiving avg i(vsup) from=1075u to=1226u
+let idd_ua = -1e6 * idd_idle
+print idd_ua
+let idd_ua = -1e6 * idd_receiving
+print idd_ua
+
+* baseline of amp before the pattern and at the end
+meas tran amp_rest find v(xrx.amp) at=1074u
+meas tran vcm_rest find v(xrx.vcm) at=1074u
+let baseline_mv = 1000 * (amp_rest - vcm_rest)
+print baseline_mv
+meas tran amp_end find v(xrx.amp) at=1249u
+meas tran vcm_end find v(xrx.vcm) at=1249u
+let baseline_mv = 1000 * (amp_end - vcm_end)
+print baseline_mv
+
+* chain delay from the opening modulated bit; a missing edge leaves the nominal 2 us
+let t_first_edge = 1077u
+meas tran t_first_edge when v(rx_data)=$&vhalf fall=1 from=1075u to=1084u
+let delay_us = 1e6 * (t_first_edge - 1075u)
+print delay_us
+
+* sample each bit at its centre after the chain delay; trip points are vth -+ 40 mV, the design hysteresis
+compose sent values 0 1 1 1 1 0 1 0 0 0 0 1 0 1 1 0
+let bit_errors = 0
+let margin = 1
+let word = 0
+let k = 0
+while k < 16
+  let t_sample = t_first_edge + (k + 0.5) * tbit
+  meas tran sample find v(rx_data) at=$&t_sample
+  meas tran level find v(xrx.amp) at=$&t_sample
+  meas tran trip find v(xrx.vth) at=$&t_sample
+  let got = sample gt vhalf
+  let want = sent[k]
+  if got ne want
+    let bit_errors = bit_errors + 1
+  end
+  if want eq 1
+    let distance = trip - 0.04 - level
+  else
+    let distance = level - trip - 0.04
+  end
+  if distance lt margin
+    let margin = distance
+  end
+  let word = word + got * 2^(15 - k)
+  let k = k + 1
+end
+let margin_mv = 1000 * margin
+print bit_errors
+print margin_mv
+echo sent 0111101000010110 as hex 7a16, received word $&word in decimal
+.endc
+.end
