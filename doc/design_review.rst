@@ -21,7 +21,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - The carrier's arrival drives ``amp`` into the rail, and a pseudo-resistor alone leaves about 0.5 V of it 50 us later at ss_cold.
      - serious
      - settle_ctl closes a switch across Cf from power-up until ``ready`` plus a hold, and for 10 to 20 us after the carrier arrives; ``field`` is an output.
-     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner. The 1 ms idle run and the model's idle-length sweep are not built yet (listed in ``signoff/pending``).
+     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner; ``history`` opens the switch a whole step away from rest and must still decode. The 1 ms idle run and the model's idle-length sweep are not built yet (listed in ``signoff/pending``).
    * - 3
      - The reconstruction of H from H-infinity, T and Tn is an identity, so it passes a reversed injection (T of 0.497 at 180 degrees, error 6e-15 dB).
      - serious
@@ -45,8 +45,8 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
    * - 7
      - ngspice's gmin (1 pS a junction) swamps a pseudo-resistor of 1.6 to 16 TOhm at ss_cold, and junction leakage to a well at ``vdd`` puts ``amp`` at the rail at 85 C.
      - serious
-     - The pseudo-resistor's wells are tied to its own terminals; the leakage offset budget is 20 mV at 85 C. See the gmin note in the README.
-     - ``gft`` prints ``amp_offset_mv`` at every corner; the operating point was compared at default gmin and at 1e-15 at ss_cold and at ss with 85 C.
+     - The pseudo-resistor's wells are tied to its own terminals; the leakage offset budget is 20 mV at 85 C. ngspice's default gmin is kept, because at 1e-15 the extractor refuses the ss_cold run (T at 1 mHz at -48.5 degrees, as only femtoampere conductances remain at ``sum``) while the operating point and the margin agree.
+     - ``gft`` prints ``amp_offset_mv`` at every corner. ``make gmin`` runs gft at default gmin and at 1e-15 at ss_cold and at ss with 85 C: ``amp_offset_mv`` -0.114 and -0.136 at ss_cold, -0.0087 and -0.0094 at ss with 85 C, margin 88.10 degrees both ways at ss with 85 C.
    * - 8
      - The mismatch budget was the whole 2 mV limit on mean +- 3 sigma of 30 samples, whose sigma can read 1.21 times high, so a design that just meets it fails about half the time.
      - moderate
@@ -67,3 +67,74 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - minor
      - Budget restated as a 10-90 % rise of 0.6 to 1.4 us, under 15 % of a bit.
      - ``decode`` prints ``margin_mv`` and ``delay_us``.
+
+Baseline restore
+----------------
+
+bb_restore was added after the first cut, when the history testbench showed that a displaced baseline is never restored. It is a transconductor with an 8 nA tail that drives ``sum`` until ``amp`` equals ``vcm`` while ``field`` is high, ``settle`` is low and ``rx_data`` reads the unmodulated carrier, and it is parked otherwise. The change was reviewed by working its cases through in simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Parked on ``vcm``, the restore's pair current flows into the ``vcm`` tap and closes a loop through the OTA's non-inverting input that the GFT probe does not break; T reads 180 degrees at 1 mHz.
+     - serious
+     - The output parks on the restore's own mirror input.
+     - ``gft`` at every corner.
+   * - R2
+     - Parked away from ``sum``, the output switch's junction on ``sum`` is biased by 0.3 V, and gmin alone moves ``amp`` 137 mV from ``vcm`` at the operating point.
+     - serious
+     - The output switch's well sits on ``vcm``.
+     - ``gft`` prints ``amp_offset_mv`` at every corner.
+   * - R3
+     - Active without carrier, the restore would be part of the operating point, and a slow threshold ramp could never reach the trip points.
+     - moderate
+     - The restore is enabled only while ``field`` is high; the threshold testbench parks it for its ramps after letting it set the rest level.
+     - ``gft`` and ``threshold`` at every corner.
+   * - R4
+     - A fast partial drop of the carrier with ``field`` still high lifts ``amp`` above ``vth``; ``rx_data`` then stays low, so the restore stays parked and the receiver reads 0 until the carrier is lost or returns.
+     - moderate
+     - None yet. A watchdog that re-enables the restore after more than about twelve modulated bits would cure it.
+     - Not built; listed in ``signoff/pending`` as ``restore_lockup``.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found four more cases. Each is entered here as it held for the plan, with what the design now does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - An AC-coupled baseline shifts with the data: after twelve modulated bits the next isolated modulated bit can stay under the upper trip point, and a long balanced stream settles the modulated level at about S/2, which is Voff itself.
+     - serious
+     - bb_restore holds the unmodulated level at ``vcm`` while the carrier is present, so the data history no longer moves the baseline.
+     - ``history``: the switch opens a whole step from rest, then twelve modulated bits, one unmodulated, one modulated and a 48-bit balanced stream, at every corner (row ``baseline_recovery``). The model's long balanced stream comes with the model.
+   * - S2
+     - After the single settle, a slow rise or fall of carrier amplitude (70 mV at ``det`` over 20 ms) moves ``amp`` by several hundred millivolts, and the pseudo-resistor cannot follow, so every bit reads the same.
+     - serious
+     - bb_restore follows such drift in both directions while ``field`` is high. Without it, a scratch copy of the tt ``drift`` run ends the falling drift with ``amp`` 627 mV above ``vcm`` and the rising one 308 mV below, with 16 of 32 bits wrong.
+     - ``drift``: after one settle the carrier falls, then rises, by 100 mVpk over 20 ms, then the pattern, at every corner (row ``carrier_drift``). It drives ``det`` directly; the same drift through the coil is not run.
+   * - S3
+     - Supply movement after settling moves ``amp`` by 11 times the movement of ``vcm`` less 10 times that of ``det``, but ``vth`` by only about that of ``vcm``; a 1 ms supply ramp with the carrier on opens the switch with 0.5 V of ramp still to come.
+     - serious
+     - bb_restore removes the offset while the carrier is present. settle_ctl still releases at a fixed hold after ``ready``.
+     - ``make decode-ramp`` decodes after a 1 ms ramp with the carrier already on (outside CI). Holding settle until the supply, ``vcm`` and ``det`` are stable is listed as ``settle_until_stable``.
+   * - S4
+     - The correlator stays armed through a loss of field; twelve 0s read during a carrier gap and four 1s after it match a pattern of twelve 0s and four 1s, and a stopped ``clk`` joins bits from before and after the gap.
+     - serious
+     - The correlator must clear its shift register and arming count asynchronously while ``field`` is low, and release them through a synchroniser.
+     - The correlator is not built; the rule and a carrier gap in its logic testbench are listed in ``signoff/pending`` as ``wake_corr_field_loss``.
+

@@ -1,13 +1,15 @@
-# A displaced baseline is never restored
+# A displaced baseline was never restored
 
 ## Symptom
 
-The history bench opens the settle switch inside a run of modulated bits, so the stage rests a whole step away from its proper level. Every later modulated bit then reads 1: `history` gives 37 bit errors at tt, ss_cold and ff_hot (`signoff sim signoff/prowl_wake.toml history`, schematic), and `amp` ends 348 mV below `vcm` at tt.
+The history testbench opens the settle switch inside a run of modulated bits, so the stage rests a whole step away from its proper level. With only the pseudo-resistor across Cf, every later modulated bit read 1: 37 bit errors at tt, ss_cold and ff_hot, and `amp` ended 348 mV below `vcm` at tt (`signoff sim signoff/prowl_wake.toml history`, schematic, before bb_restore was added).
 
 ## Cause
 
-The only DC path across Cf is the one-sided pseudo-resistor in bb_fbnet. It conducts only while `amp` is below `sum`, and then only with a few tens of picoamperes at a few hundred millivolts, so a whole step takes milliseconds to recover. The same weakness leaves a baseline moved by a slow change of carrier amplitude, or by supply movement after settling, where it is.
+The one-sided pseudo-resistor in bb_fbnet conducts only while `amp` is below `sum`, and then only a few tens of picoamperes at a few hundred millivolts, so a whole step takes milliseconds to recover. A baseline moved by a slow change of carrier amplitude or by supply movement after settling stays where it is for the same reason.
 
 ## Fix
 
-Not fixed yet. The row `baseline_recovery` stays in `signoff/pending`. A decision-directed restore (a nanoampere transconductor from `amp` into `sum`, enabled only while `rx_data` reads the unmodulated carrier) was simulated in scratch benches with ideal stand-ins for bias_ref and settle_ctl and recovered the history bench. It is not in the design, because it forms a second low-frequency loop through the pseudo-resistor that the GFT probe does not break, which makes T at 1 mHz read -180 degrees, and because its operating point has a second state with `rx_data` low.
+bb_restore, a decision-directed restore: while `field` is high, `settle` is low and `rx_data` reads the unmodulated carrier, a transconductor with an 8 nA tail drives `sum` until `amp` equals `vcm`, and it is parked otherwise. The history testbench now decodes with no error at every corner.
+
+Two faults of the first cut of bb_restore were found on the way. Parked on `vcm`, its output current formed a loop through the OTA's non-inverting input, which the GFT probe does not break, and T read 180 degrees at 1 mHz; it now parks on its own mirror input. Parked there, its output switch's junction on `sum` saw 0.3 V, and gmin alone moved `amp` 137 mV from `vcm` at the operating point; the switch's well now sits on `vcm`.
