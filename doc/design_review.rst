@@ -131,7 +131,7 @@ A second reading of the plan found four more cases. Each is entered here as it h
      - Supply movement after settling moves ``amp`` by 11 times the movement of ``vcm`` less 10 times that of ``det``, but ``vth`` by only about that of ``vcm``; a 1 ms supply ramp with the carrier on opens the switch with 0.5 V of ramp still to come.
      - serious
      - bb_restore removes the offset while the carrier is present. settle_ctl still releases at a fixed hold after ``ready``.
-     - ``make decode-ramp`` decodes after a 1 ms ramp with the carrier already on (outside CI). Holding settle until the supply, ``vcm`` and ``det`` are stable is listed as ``settle_until_stable``.
+     - ``make decode-ramp`` decodes after a 1 ms ramp with the carrier already on, outside CI: no bit error at tt, ``amp`` 3.0 mV from ``vcm`` before the pattern, margin 149 mV; not run at the other corners. Holding settle until the supply, ``vcm`` and ``det`` are stable is listed as ``settle_until_stable``.
    * - S4
      - The correlator stays armed through a loss of field; twelve 0s read during a carrier gap and four 1s after it match a pattern of twelve 0s and four 1s, and a stopped ``clk`` joins bits from before and after the gap.
      - serious
