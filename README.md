@@ -25,6 +25,9 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | decode: smallest level-to-trip margin | | 148 mV | 160 mV | 155 mV | same |
 | decode: `amp` less `vcm` before the pattern and at the end | | 4.1, 4.0 mV | -2.3, 3.9 mV | 5.9, -0.4 mV | same |
 | decode: chain delay | | 1.59 us | 1.65 us | 1.47 us | same |
+| Detector step gain at 300 mVpk, 245 mVpk (step at `det` over the coil's step) | 0.72 (budget) | 0.786, 0.773 | 0.766, 0.766 | 0.771, 0.754 | `signoff sim signoff/prowl_wake.toml detector --corner C` |
+| Detector step at `det`, 300 mVpk and 10 % | 39 mV (budget) | 42.4 mV | 41.3 mV | 41.5 mV | same |
+| Detector rise above its idle replica over the coil amplitude, 300 mVpk | | 0.631 | 0.645 | 0.607 | same |
 | Supply current, idle and receiving (from the transient) | 30 uA at tt | 9.1, 9.6 uA | 6.9, 7.6 uA | 12.4, 12.5 uA | same |
 | Start-up time, worst of 1 us ramp, 1 ms ramp and zero-current start | 20 us | 6.3 us | 7.3 us | 5.9 us | `signoff sim signoff/prowl_wake.toml startup --corner C` |
 | Start-up branch current after lock | | 2e-9 nA | 0 | 6e-7 nA | same |
