@@ -56,7 +56,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - A detector conversion gain of 0.8 is at the native follower's ceiling (0.72 to 0.74 below L = 0.6 um).
      - moderate
      - Budget 0.72; nfet_03v3_nvt with 0.6 <= L <= 0.908 um; coupling capacitor at least 50 times the gate node; Voff sized from the smallest step.
-     - ``detector`` runs env_det inside the top at 300 and 245 mVpk at every corner and prints ``det_step_gain``, the step at ``det`` over the coil's step: 0.754 to 0.786 (steps of 41.3 to 42.4 mV at 300 mVpk, 10 %). The model's use of the gain comes with the model.
+     - ``detector`` runs env_det inside the top at 300 and 245 mVpk at every corner and prints ``det_step_gain``, the step at ``det`` over the coil's step, held to the budget's 0.72 by the project's row ``detector_gain``: 0.754 to 0.786 (steps of 41.3 to 42.4 mV at 300 mVpk, 10 %). The model's use of the gain comes with the model.
    * - 10
      - The correlator wakes with no modulation: on carrier loss ``amp`` rails and the register walks to 0x0000, so pattern 0xFF00 with ``max_errors`` = 0 matches.
      - moderate

@@ -41,7 +41,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | drift: bit errors after the carrier falls and rises by 100 mVpk over 20 ms | 0 | 0 | 0 | 0 | `signoff sim signoff/prowl_wake.toml drift --corner C` |
 | decode after a 1 ms supply ramp with the carrier already on: bit errors, margin (outside CI) | 0 | 0, 149 mV | not run | not run | `make decode-ramp` |
 
-The threshold row is judged by signoff on the extracted core, which is not drawn yet, so the schematic figures above are not its verdict. history and drift are the project's own rows, added after the second review of the plan. All runs were made from the netlists committed with this file, and `signoff run` in CI repeats each of them at every corner.
+The threshold row is judged by signoff on the extracted core, which is not drawn yet, so the schematic figures above are not its verdict. history, drift and the detector's step gain are the project's own rows; the first two were added after the second review of the plan. All runs were made from the netlists committed with this file, and `signoff run` in CI repeats each of them at every corner.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints at the end of every run.
 
