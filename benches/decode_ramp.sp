@@ -38,13 +38,13 @@ tran 2n 1250u 0 2n
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 let tbit = 9.43952802e-6
 
-* coil amplitude and supply current
+* coil amplitude and supply current, with the carrier on before the pattern and during it
 meas tran coil_peak max v(rf_in) from=1060u to=1074u
 let coil_vpk_mv = 1000 * coil_peak
 print coil_vpk_mv
-meas tran idd_idle avg i(vsup) from=1015u to=1025u
+meas tran idd_carrier avg i(vsup) from=1015u to=1025u
 meas tran idd_receiving avg i(vsup) from=1075u to=1226u
-let idd_ua = -1e6 * idd_idle
+let idd_ua = -1e6 * idd_carrier
 print idd_ua
 let idd_ua = -1e6 * idd_receiving
 print idd_ua

@@ -13,7 +13,7 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 rdet det_src det {rdet}
 cdet det 0 2p
 
-* settle closed until 20 us, inside the modulated lead
+* settle closed until 20 us, inside the opening modulated bits
 vsettle settle 0 pwl(0 0 0.5u {vdd} 20u {vdd} 20.05u 0)
 
 * carrier present throughout, as field reports it
@@ -46,7 +46,7 @@ let tbit = 9.43952802e-6
 let det_mid = 0.5 * (vecmax(v(det_src)) + vecmin(v(det_src)))
 
 * chain delay
-* The lead reads as unmodulated until the stage recovers, so no edge marks the delay.
+* The opening bits read as unmodulated until the stage recovers, so no edge marks the delay.
 * Sample 1.5 us after each bit centre, near the chain delay that decode measures.
 let delay = 1.5u
 

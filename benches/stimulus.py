@@ -7,12 +7,12 @@ BIT = 9.43952802e-6
 EDGE = 0.5e-6
 
 # 1 is the unmodulated carrier, 0 a modulated bit
-# settle opens inside the modulated lead, so the stage rests a whole step away from the unmodulated level
-LEAD = "0000"
+# settle opens inside the opening modulated bits, so the stage rests a whole step away from the unmodulated level
+OPENING = "0000"
 HISTORY = "1" + "0" * 12 + "1" + "0"
 BALANCED = "0101001100001111" * 3
 TAIL = "11"
-PATTERN = LEAD + HISTORY + BALANCED + TAIL
+PATTERN = OPENING + HISTORY + BALANCED + TAIL
 
 
 def pwl(bits, high="{det_rest}", low="{det_rest-det_step}"):
