@@ -2,7 +2,7 @@
 
 ## Symptom
 
-In `decode` at tt, the settle switch opens about 14 us after power-up while `det` is still rising (0.43 V at 10 us, 0.70 V at 24 us), and `amp` goes to 0.05 V until the carrier arrives. The carrier's one-shot settles the stage again, so decoding is not affected.
+In `decode` at tt (`signoff sim signoff/prowl_wake.toml decode --corner tt`, schematic, a copy of its run with the internal nodes written out), the settle switch opens about 14 us after power-up while `det` is still rising (0.43 V at 10 us, 0.70 V at 24 us), and `amp` goes to 0.05 V until the carrier arrives. The carrier's one-shot settles the stage again, so decoding is not affected.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-In the first cuts of settle_ctl and the restore studies, each minimum-length (0.15 um) gate leaked about 40 to 50 nA at ff and 85 C, against a budget of 1 uA for the whole of settle_ctl.
+In scratch benches of the first cuts of settle_ctl and bb_restore (plain ngspice on the schematic, not kept), each minimum-length (0.15 um) gate leaked about 40 to 50 nA at ff and 85 C, against a budget of 1 uA for the whole of settle_ctl.
 
 ## Cause
 
