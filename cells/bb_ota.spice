@@ -41,7 +41,7 @@ XBPN cas_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 XBPD cas_p cas_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output load, sets the closed-loop corner near 400 kHz with Cf and the slicer
-XCL out vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+XCL out vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * estimated wire load
 cw_tail tail vss 3f

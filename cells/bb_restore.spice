@@ -13,14 +13,14 @@ Xref ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=4 l=2 ad=0.58 as=0.58 pd
 * tail, four fingers for 8 nA
 Xtail tail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=4 l=2 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
-* input pair, 32 um2 a side
+* input pair, 64 um2 a side, as its offset sets the rest level of amp
 * Wells on vdd keep the moving tail from coupling charge into vcm and amp.
-Xamp load amp tail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-Xvcm casc vcm tail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xamp load amp tail vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xvcm casc vcm tail vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * keeper, a copy of one side
 * It stands in for the amp side in the mirror while the output is parked.
-Xkeep keep vcm tail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xkeep keep vcm tail vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * dump, ten sides wide
 * It leaves 0.6 nA a side at balance but lets the whole tail reach the mirror when amp is far below vcm.

@@ -11,14 +11,14 @@ Xtail_main tail_main ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=2 l=4 ad=1.16 
 Xtail_aux tail_aux ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=2 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * main input pair
-* four fingers a side, 16 um2 per side for about 1.2 mV of offset sigma
-Xin mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
-Xref stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* eight fingers a side, 32 um2 per side, so the slicer adds under 2 mV of offset sigma at amp
+Xin mirror in tail_main vss sky130_fd_pr__nfet_01v8 w=16 nf=8 l=2 ad=4.64 as=4.64 pd=36.64 ps=36.64
+Xref stage1 ref tail_main vss sky130_fd_pr__nfet_01v8 w=16 nf=8 l=2 ad=4.64 as=4.64 pd=36.64 ps=36.64
 
 * hysteresis pair
 * a copy of the main pair, so its input step moves the trip point one for one
-Xhys mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
-Xmid stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xhys mirror hys_gate tail_aux vss sky130_fd_pr__nfet_01v8 w=16 nf=8 l=2 ad=4.64 as=4.64 pd=36.64 ps=36.64
+Xmid stage1 tap_mid tail_aux vss sky130_fd_pr__nfet_01v8 w=16 nf=8 l=2 ad=4.64 as=4.64 pd=36.64 ps=36.64
 
 * load mirror
 * long channel keeps its mismatch small at the input
