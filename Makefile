@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp gmin history-stimulus
+.PHONY: install demo test pytest signoff decode-ramp gmin crossings threshold-300 threshold-300-schematic history-stimulus
 
 install: $(VENV)/installed
 
@@ -36,12 +36,32 @@ signoff: install
 decode-ramp: install
 	signoff sim benches/long.toml decode_ramp --corner tt --out build/signoff/decode_ramp_tt | tee build/decode_ramp_tt.log
 
-# outside CI: gft and operating point at default gmin and at 1e-15, cold and hot
+# outside CI: gft and operating point at default gmin and at 1e-15, cold and hot,
+# then the main loop with the restore active at every corner
 gmin: install
-	@for config in gmin_default gmin_low; do for corner in ss_cold ss_hot; do \
-		echo "== $$config $$corner"; \
-		signoff sim benches/$$config.toml gft --corner $$corner --out build/signoff/$${config}_$$corner || true; \
-	done; done 2>&1 | tee build/gmin.log
+	@for config in gmin_default gmin_low; do \
+		for corner in ss_cold ss_hot; do \
+			echo "== $$config gft $$corner"; \
+			signoff sim benches/$$config.toml gft --corner $$corner -j 1 --out build/signoff/$${config}_$$corner || true; \
+		done; \
+		for corner in tt ss_cold ff_hot ss_hot; do \
+			echo "== $$config main_active $$corner"; \
+			signoff sim benches/$$config.toml main_active --corner $$corner -j 1 --out build/signoff/$${config}_active_$$corner || true; \
+		done; \
+	done 2>&1 | tee build/gmin.log
+
+# outside CI: each block's shortest bench, and decode, at the crossing corners
+CROSSINGS := ss_hot,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+crossings: install
+	signoff sim benches/crossings.toml startup gft gft_restore threshold detector decode \
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings | tee build/crossings.log
+
+# outside CI: the threshold error over 300 mismatch samples at tt, as signed off and on the schematic
+threshold-300: install
+	signoff sim signoff/prowl_wake.toml threshold --samples 300 -j 4 --out build/signoff/threshold_300 | tee build/threshold_300.log
+
+threshold-300-schematic: install
+	signoff sim signoff/prowl_wake.toml threshold --samples 300 --schematic -j 4 --out build/signoff/threshold_300_schematic | tee build/threshold_300_schematic.log
 
 # retype the history bench's stimulus after editing benches/stimulus.py
 history-stimulus:

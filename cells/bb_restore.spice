@@ -13,14 +13,15 @@ Xref ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=4 l=2 ad=0.58 as=0.58 pd
 * tail, four fingers for 8 nA
 Xtail tail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=4 l=2 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
-* input pair, 64 um2 a side, as its offset sets the rest level of amp
+* input pair, 72 um2 a side, as its offset sets the rest level of amp
+* W/L of 2 against the dump's 20 sets the share of the tail, and with it the loop's crossing.
 * Wells on vdd keep the moving tail from coupling charge into vcm and amp.
-Xamp load amp tail vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-Xvcm casc vcm tail vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xamp load amp tail vdd sky130_fd_pr__pfet_01v8 w=12 nf=3 l=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
+Xvcm casc vcm tail vdd sky130_fd_pr__pfet_01v8 w=12 nf=3 l=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * keeper, a copy of one side
 * It stands in for the amp side in the mirror while the output is parked.
-Xkeep keep vcm tail vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xkeep keep vcm tail vdd sky130_fd_pr__pfet_01v8 w=12 nf=3 l=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * dump, ten sides wide
 * It leaves 0.6 nA a side at balance but lets the whole tail reach the mirror when amp is far below vcm.
@@ -29,11 +30,13 @@ Xdump vss vcm tail vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=2 ad=11.6 as=11.6 pd
 * output cascode, gate on the mirror
 Xcas_vcm out mirror casc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascoded mirror, small for a fast start
+* cascoded mirror
+* It runs at under 1 nA at balance, so its gate capacitance makes the pole that sets the loop's margin.
+* 4 um2 a device trades that pole against its share of the offset.
 Xcas_in load load mirror vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xcas_out out load sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xsink sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xsink sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * output switch
 * Its well sits on vcm, so the junction on sum has no bias while out is parked away from sum.
