@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp gmin crossings threshold-300 threshold-300-schematic history-stimulus
+.PHONY: install demo test pytest signoff decode-ramp gmin crossings threshold-300 threshold-300-schematic decode-mismatch history-stimulus
 
 install: $(VENV)/installed
 
@@ -62,6 +62,10 @@ threshold-300: install
 
 threshold-300-schematic: install
 	signoff sim signoff/prowl_wake.toml threshold --samples 300 --schematic -j 4 --out build/signoff/threshold_300_schematic | tee build/threshold_300_schematic.log
+
+# outside CI: decode at tt over 30 mismatch samples
+decode-mismatch: install
+	signoff sim benches/mismatch.toml decode --samples 30 -j 4 --out build/signoff/decode_mismatch | tee build/decode_mismatch.log
 
 # retype the history bench's stimulus after editing benches/stimulus.py
 history-stimulus:

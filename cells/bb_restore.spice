@@ -13,15 +13,15 @@ Xref ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=4 l=2 ad=0.58 as=0.58 pd
 * tail, four fingers for 8 nA
 Xtail tail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=4 l=2 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
-* input pair, 72 um2 a side, as its offset sets the rest level of amp
+* input pair, 32 um2 a side
 * W/L of 2 against the dump's 20 sets the share of the tail, and with it the loop's crossing.
 * Wells on vdd keep the moving tail from coupling charge into vcm and amp.
-Xamp load amp tail vdd sky130_fd_pr__pfet_01v8 w=12 nf=3 l=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
-Xvcm casc vcm tail vdd sky130_fd_pr__pfet_01v8 w=12 nf=3 l=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
+Xamp load amp tail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xvcm casc vcm tail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * keeper, a copy of one side
 * It stands in for the amp side in the mirror while the output is parked.
-Xkeep keep vcm tail vdd sky130_fd_pr__pfet_01v8 w=12 nf=3 l=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
+Xkeep keep vcm tail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * dump, ten sides wide
 * It leaves 0.6 nA a side at balance but lets the whole tail reach the mirror when amp is far below vcm.
@@ -31,12 +31,12 @@ Xdump vss vcm tail vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=2 ad=11.6 as=11.6 pd
 Xcas_vcm out mirror casc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascoded mirror
-* It runs at under 1 nA at balance, so its gate capacitance makes the pole that sets the loop's margin.
-* 4 um2 a device trades that pole against its share of the offset.
+* It runs at under 1 nA at balance, so its gate capacitance makes the pole that sets the loop's margin,
+* and its mismatch is most of the restore's offset. 8 um2 a device trades one against the other.
 Xcas_in load load mirror vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xcas_out out load sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xsink sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xsink sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * output switch
 * Its well sits on vcm, so the junction on sum has no bias while out is parked away from sum.
