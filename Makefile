@@ -5,7 +5,9 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp gmin history-stimulus
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: install demo test pytest layout signoff decode-ramp gmin history-stimulus
 
 install: $(VENV)/installed
 
@@ -19,7 +21,15 @@ demo: install
 	signoff sim signoff/prowl_wake.toml decode --corner tt | tee build/demo.log
 	@python3 -m prowl_wake.demo build/signoff/prowl_wake.sim.decode
 
-test: install pytest signoff
+test: install pytest layout signoff
+
+# draw rx_core from the kit's device generators; Magic exits 0 on a script error, so the GDS is the proof
+layout: build/layout/rx_core.gds
+
+build/layout/rx_core.gds: layout/rx_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl > magic.log 2>&1 < /dev/null; \
+		grep -v "^Diagnostic" magic.log | grep -i -A2 "error" && exit 1; test -s rx_core.gds
 
 pytest: install
 	python3 -m pytest -v tests

@@ -1,0 +1,377 @@
+# rx_core layout
+
+# Devices come from the sky130A generators. Every device is its own cell,
+# drawn once and read back from its .mag file for the places of its contacts.
+# Wiring is in three layers: metal1 stubs run up from the gates and down from
+# the diffusions into the channels between rows, metal2 tracks run along the
+# channels, and metal3 trunks on the left join a net's tracks. Metal4 carries
+# the MIM's top plate and the long resistor column's ends.
+
+set pitch_track 0.6
+set pitch_trunk 1.0
+set row_gap 0.6
+
+# guard rings of neighbours stay apart, so their contacts need not line up
+set device_gap 0.5
+
+# .mag units per micron (magscale 1 2)
+set scale 200.0
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    set x0 [on_grid $x0]; set y0 [on_grid $y0]; set x1 [on_grid $x1]; set y1 [on_grid $y1]
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# read a cell's rectangles by layer, and its fixed bounding box, in microns
+proc read_cell {cell} {
+    global scale
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set layer ""
+    set rects [dict create]
+    set bbox {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            dict lappend rects $layer [list [expr {$x0 / $scale}] [expr {$y0 / $scale}] \
+                [expr {$x1 / $scale}] [expr {$y1 / $scale}]]
+        }
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            set bbox [list [expr {$x0 / $scale}] [expr {$y0 / $scale}] \
+                [expr {$x1 / $scale}] [expr {$y1 / $scale}]]
+        }
+    }
+    return [list $rects $bbox]
+}
+
+# draw a device cell once, then sort its contacts into gates, diffusions and guard
+# A MOS has its gate contacts in the top row; a resistor array has its
+# upper ends as "gates" and its lower ends as "strips".
+proc device {cell type params} {
+    global devices
+    if {[info exists devices($cell)]} return
+    load $cell
+    box values 0 0 0 0
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+    save $cell
+    lassign [read_cell $cell] rects bbox
+    set info [dict create bbox $bbox]
+    if {[string match *cap_mim* $type]} {
+        dict set info top [lindex [dict get $rects mimcapcontact] 0]
+        dict set info bottom [lindex [dict get $rects via3] 0]
+        set devices($cell) $info
+        return
+    }
+    set contacts [dict get $rects viali]
+    set left 1e9
+    foreach rect $contacts {
+        set left [expr {min($left, [lindex $rect 0])}]
+    }
+    set guard {}
+    set rest {}
+    foreach rect $contacts {
+        lassign $rect x0 y0 x1 y1
+        if {abs($x0 - $left) < 0.001} {
+            lappend guard $rect
+        } else {
+            lappend rest $rect
+        }
+    }
+    set guard_y0 1e9
+    set guard_y1 -1e9
+    foreach rect $guard {
+        set guard_y0 [expr {min($guard_y0, [lindex $rect 1])}]
+        set guard_y1 [expr {max($guard_y1, [lindex $rect 3])}]
+    }
+    dict set info guard [list [expr {$left + 0.085}] $guard_y0 $guard_y1]
+    set top -1e9
+    foreach rect $rest {
+        set top [expr {max($top, ([lindex $rect 1] + [lindex $rect 3]) / 2.0)}]
+    }
+    set gates {}
+    set strips {}
+    foreach rect [lsort -real -index 0 $rest] {
+        lassign $rect x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2.0}]
+        if {[string match *res_* $type]} {
+            if {$y0 > 0} {lappend gates [list $x $y0 $y1]} else {lappend strips [list $x $y0 $y1]}
+        } elseif {abs(($y0 + $y1) / 2.0 - $top) < 0.001} {
+            lappend gates [list $x $y0 $y1]
+        } else {
+            lappend strips [list $x $y0 $y1]
+        }
+    }
+    dict set info gates $gates
+    dict set info strips $strips
+    set devices($cell) $info
+}
+
+# gate and diffusion nets of dummy, unit, unit, ..., dummy fingers
+# Each unit is two fingers of one device around its own drain, with the
+# sources shared. The dummies have drain and source on the source net.
+proc units {source dummy_gate unit_list} {
+    set gates [list $dummy_gate]
+    set strips [list $source $source]
+    foreach unit $unit_list {
+        lassign $unit gate drain
+        lappend gates $gate $gate
+        lappend strips $drain $source
+    }
+    lappend gates $dummy_gate
+    lappend strips $source
+    return [list $gates $strips]
+}
+
+# remember a stub end on a channel track
+proc tap {channel net x} {
+    global taps
+    if {![dict exists $taps $channel $net]} {
+        dict set taps $channel $net {}
+    }
+    dict set taps $channel $net [concat [dict get $taps $channel $net] [list $x]]
+}
+
+proc track_y {channel net} {
+    global tracks
+    if {![dict exists $tracks $channel $net]} {
+        error "net $net has no track in channel $channel"
+    }
+    return [dict get $tracks $channel $net]
+}
+
+# metal1 stub from (x, y_from) to a track, with its via1
+proc stub {channel net x y_from} {
+    set y [track_y $channel $net]
+    if {$y < $y_from} {
+        paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y_from
+    } else {
+        paint_box metal1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    tap $channel $net $x
+}
+
+# one row: gate tracks above, devices, diffusion tracks below
+# Each device is {cell gate_nets strip_nets body_net}; a single gate net serves every finger.
+proc row {name gate_nets strip_nets device_list} {
+    global devices tracks cursor_y row_x pitch_track row_gap device_gap
+    load rx_core
+    set y $cursor_y
+    set index 0
+    foreach net $gate_nets {
+        dict set tracks $name.gate $net [on_grid [expr {$y - 0.4 - $index * $pitch_track}]]
+        incr index
+    }
+    set y [expr {$y - 0.4 - $index * $pitch_track - 0.3}]
+
+    set height 0
+    foreach entry $device_list {
+        lassign [dict get $devices([lindex $entry 0]) bbox] x0 y0 x1 y1
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+
+    set strip_y [expr {$y - $height - 0.3}]
+    set index 0
+    foreach net $strip_nets {
+        dict set tracks $name.strip $net [on_grid [expr {$strip_y - 0.4 - $index * $pitch_track}]]
+        incr index
+    }
+    set cursor_y [expr {$strip_y - 0.4 - $index * $pitch_track - $row_gap}]
+
+    set x $row_x
+    foreach entry $device_list {
+        lassign $entry cell gates strips body
+        set info $devices($cell)
+        lassign [dict get $info bbox] x0 y0 x1 y1
+        set origin_x [on_grid [expr {$x - $x0}]]
+        set origin_y [on_grid [expr {$y - $y1}]]
+        box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
+        getcell $cell child 0 0
+
+        set gate_list [dict get $info gates]
+        if {[llength $gates] == 1} {
+            set gates [lrepeat [llength $gate_list] [lindex $gates 0]]
+        }
+        if {[llength $gates] != [llength $gate_list]} {
+            error "$cell has [llength $gate_list] gates, [llength $gates] nets given"
+        }
+        foreach contact $gate_list net $gates {
+            lassign $contact cx cy0 cy1
+            stub $name.gate $net [expr {$origin_x + $cx}] [expr {$origin_y + ($cy0 + $cy1) / 2.0}]
+        }
+        set strip_list [dict get $info strips]
+        if {[llength $strips] != [llength $strip_list]} {
+            error "$cell has [llength $strip_list] diffusions, [llength $strips] nets given"
+        }
+        foreach contact $strip_list net $strips {
+            lassign $contact cx cy0 cy1
+            stub $name.strip $net [expr {$origin_x + $cx}] [expr {$origin_y + ($cy0 + $cy1) / 2.0}]
+        }
+        lassign [dict get $info guard] gx gy0 gy1
+        stub $name.strip $body [expr {$origin_x + $gx}] [expr {$origin_y + $gy0 + 0.1}]
+        set x [expr {$x + $x1 - $x0 + $device_gap}]
+    }
+}
+
+# draw every track, and every trunk with its vias
+proc wire_up {trunk_order ports top_y} {
+    global tracks taps trunk_x extra_y
+    set span [dict create]
+    dict for {channel nets} $tracks {
+        dict for {net y} $nets {
+            if {![dict exists $taps $channel $net]} {
+                error "track $net in channel $channel has no stub"
+            }
+            set xs [dict get $taps $channel $net]
+            if {[info exists trunk_x($net)]} {
+                lappend xs $trunk_x($net)
+                dict lappend span $net $y
+            }
+            set x0 [tcl::mathfunc::min {*}$xs]
+            set x1 [tcl::mathfunc::max {*}$xs]
+            paint_box metal2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+        }
+    }
+    foreach net $trunk_order {
+        set ys [dict get $span $net]
+        if {[info exists extra_y($net)]} {
+            set ys [concat $ys $extra_y($net)]
+        }
+        if {[lsearch $ports $net] >= 0} {
+            lappend ys $top_y
+        }
+        set x $trunk_x($net)
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        paint_box metal3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+        foreach y [dict get $span $net] {
+            paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+    }
+    set count [dict create]
+    dict for {channel nets} $tracks {
+        foreach net [dict keys $nets] {
+            dict incr count $net
+        }
+    }
+    dict for {net number} $count {
+        if {$number > 1 && ![info exists trunk_x($net)]} {
+            error "net $net has tracks in $number channels but no trunk"
+        }
+    }
+}
+
+# port labels on the trunks' top ends
+proc label_ports {ports top_y} {
+    global trunk_x
+    set index 1
+    foreach net $ports {
+        set x $trunk_x($net)
+        paint_box metal3 [expr {$x - 0.2}] [expr {$top_y - 0.4}] [expr {$x + 0.2}] [expr {$top_y + 0.2}]
+        box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$top_y - 0.4}]]um \
+            [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$top_y + 0.2}]]um
+        label $net c metal3
+        port make $index
+        incr index
+    }
+}
+
+# a MOS cell of nf fingers, each w wide
+proc mos {kind w l nf} {
+    set cell [string map {. p} "${kind}_w${w}_l${l}_nf${nf}"]
+    device $cell sky130_fd_pr__$kind [list w $w l $l nf $nf botc 0 viagl 100]
+    return $cell
+}
+
+# a MIM whose top plate goes up and over on metal4 to its net's trunk,
+# and whose bottom plate joins the trunk just right of it on metal3
+proc cap {cell x y top_net bottom_net} {
+    global devices trunk_x extra_y
+    load rx_core
+    set info $devices($cell)
+    lassign [dict get $info bbox] x0 y0 x1 y1
+    set origin_x [on_grid [expr {$x - $x1}]]
+    set origin_y [on_grid $y]
+    box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
+    getcell $cell child 0 0
+
+    lassign [dict get $info top] tx0 ty0 tx1 ty1
+    set plate_x [expr {$origin_x + ($tx0 + $tx1) / 2.0}]
+    set over_y [expr {$origin_y + $y1 + 1.0}]
+    set trunk $trunk_x($top_net)
+    paint_box metal4 [expr {$plate_x - 0.25}] [expr {$origin_y + $ty0}] [expr {$plate_x + 0.25}] [expr {$over_y + 0.25}]
+    paint_box metal4 [expr {$plate_x - 0.25}] [expr {$over_y - 0.25}] [expr {$trunk + 0.25}] [expr {$over_y + 0.25}]
+    paint_box via3 [expr {$trunk - 0.16}] [expr {$over_y - 0.16}] [expr {$trunk + 0.16}] [expr {$over_y + 0.16}]
+    lappend extra_y($top_net) $over_y
+
+    set trunk $trunk_x($bottom_net)
+    paint_box metal3 [expr {$origin_x + $x1 - 0.5}] [expr {$origin_y - 1.0}] [expr {$trunk + 0.2}] [expr {$origin_y + 1.0}]
+    lappend extra_y($bottom_net) $origin_y
+}
+
+set tracks [dict create]
+set taps [dict create]
+load rx_core
+set cursor_y 0.0
+set row_x 16.0
+
+# trunks, left to right
+set trunk_order {vss vdd amp sum vcm ibias_ota ota_bias_p ota_tail ota_cas_n ota_cas_p ota_mirror ota_fold_p ota_fold_n}
+set index 0
+foreach net $trunk_order {
+    set trunk_x($net) [expr {$index * $pitch_trunk}]
+    incr index
+}
+
+# OTA pfets on vdd: bias diodes, tail, top mirror and cascodes
+row ota_p {vdd ota_bias_p ota_cas_p ota_mirror} \
+    {vdd ota_bias_p ota_tail ota_cas_n ota_cas_p ota_top_p ota_mirror ota_top_n amp} [list \
+    [list [mos pfet_01v8 2 4 1] ota_bias_p {vdd ota_bias_p} vdd] \
+    [list [mos pfet_01v8 2 4 6] {*}[units vdd vdd {{ota_bias_p ota_tail} {ota_bias_p ota_tail}}] vdd] \
+    [list [mos pfet_01v8 2 4 1] ota_bias_p {vdd ota_cas_n} vdd] \
+    [list [mos pfet_01v8 0.5 6 1] ota_cas_p {vdd ota_cas_p} vdd] \
+    [list [mos pfet_01v8 4 1 1] ota_cas_p {ota_top_p ota_mirror} vdd] \
+    [list [mos pfet_01v8 2 4 6] {*}[units vdd vdd {{ota_mirror ota_top_p} {ota_mirror ota_top_n}}] vdd] \
+    [list [mos pfet_01v8 4 1 1] ota_cas_p {ota_top_n amp} vdd] \
+]
+
+# OTA input pair, crossed over two rows in its own well on the tail
+row ota_pair_a {ota_tail vcm sum} {ota_tail ota_fold_p ota_fold_n} [list \
+    [list [mos pfet_01v8_lvt 6 4 6] {*}[units ota_tail ota_tail {{vcm ota_fold_p} {sum ota_fold_n}}] ota_tail] \
+]
+row ota_pair_b {ota_tail vcm sum} {ota_tail ota_fold_p ota_fold_n} [list \
+    [list [mos pfet_01v8_lvt 6 4 6] {*}[units ota_tail ota_tail {{sum ota_fold_n} {vcm ota_fold_p}}] ota_tail] \
+]
+
+# OTA nfets on vss: bias diode, folding sinks, cascodes and cascode bias
+row ota_n {vss ibias_ota ota_cas_n} \
+    {vss ibias_ota ota_bias_p ota_cas_p ota_fold_p ota_mirror ota_fold_n amp ota_cas_n} [list \
+    [list [mos nfet_01v8 1 4 1] ibias_ota {vss ibias_ota} vss] \
+    [list [mos nfet_01v8 1 4 1] ibias_ota {vss ota_bias_p} vss] \
+    [list [mos nfet_01v8 2 1 1] ota_cas_n {ota_fold_p ota_mirror} vss] \
+    [list [mos nfet_01v8 1 4 10] {*}[units vss vss {{ibias_ota ota_fold_p} {ibias_ota ota_fold_n} \
+        {ibias_ota ota_fold_n} {ibias_ota ota_fold_p}}] vss] \
+    [list [mos nfet_01v8 2 1 1] ota_cas_n {ota_fold_n amp} vss] \
+    [list [mos nfet_01v8 1 4 1] ibias_ota {vss ota_cas_p} vss] \
+    [list [mos nfet_01v8 0.5 14 1] ota_cas_n {vss ota_cas_n} vss] \
+]
+
+# MIM load on the OTA output
+device mim_w5p6_l5p6 sky130_fd_pr__cap_mim_m3_1 {w 5.6 l 5.6}
+cap mim_w5p6_l5p6 -1.0 -40.0 amp vss
+
+# ports
+set ports {sum vcm amp ibias_ota vdd vss}
+load rx_core
+set top_y 2.0
+wire_up $trunk_order $ports $top_y
+label_ports $ports $top_y
+save rx_core
+gds write rx_core
+quit -noprompt
