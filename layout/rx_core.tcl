@@ -64,7 +64,11 @@ proc device {cell type params} {
     set info [dict create bbox $bbox]
     if {[string match *cap_mim* $type]} {
         dict set info top [lindex [dict get $rects mimcapcontact] 0]
-        dict set info bottom [lindex [dict get $rects via3] 0]
+        set right -1e9
+        foreach rect [dict get $rects metal3] {
+            set right [expr {max($right, [lindex $rect 2])}]
+        }
+        dict set info plate_right $right
         set devices($cell) $info
         return
     }
@@ -114,7 +118,8 @@ proc device {cell type params} {
 
 # gate and diffusion nets of dummy, unit, unit, ..., dummy fingers
 # Each unit is two fingers of one device around its own drain, with the
-# sources shared. The dummies have drain and source on the source net.
+# sources shared. The dummies have drain and source on the source net, and
+# their gate on it too where LVS must drop them as shorted.
 proc units {source dummy_gate unit_list} {
     set gates [list $dummy_gate]
     set strips [list $source $source]
@@ -160,8 +165,9 @@ proc stub {channel net x y_from} {
 # one row: gate tracks above, devices, diffusion tracks below
 # Each device is {cell gate_nets strip_nets body_net}; a single gate net serves every finger.
 proc row {name gate_nets strip_nets device_list} {
-    global devices tracks cursor_y row_x pitch_track row_gap device_gap
+    global devices tracks cursor_y row_x right_x pitch_track row_gap device_gap
     load rx_core
+    puts "rx_core: row $name"
     set y $cursor_y
     set index 0
     foreach net $gate_nets {
@@ -217,6 +223,7 @@ proc row {name gate_nets strip_nets device_list} {
         stub $name.strip $body [expr {$origin_x + $gx}] [expr {$origin_y + $gy0 + 0.1}]
         set x [expr {$x + $x1 - $x0 + $device_gap}]
     }
+    set right_x [expr {max($right_x, $x)}]
 }
 
 # draw every track, and every trunk with its vias
@@ -282,6 +289,58 @@ proc label_ports {ports top_y} {
     }
 }
 
+# a resistor array standing right of the rows
+# Neighbouring bars of one net are joined on metal1 at their ends. A net
+# that leaves the column (named in trunk_x) climbs to metal4 and runs left
+# to its trunk; the two such ends at one side of the column sit at
+# different heights.
+proc column {cell x y top_nets bottom_nets body} {
+    global devices trunk_x extra_y
+    load rx_core
+    set info $devices($cell)
+    lassign [dict get $info bbox] x0 y0 x1 y1
+    set origin_x [on_grid [expr {$x - $x0}]]
+    set origin_y [on_grid [expr {$y - $y1}]]
+    box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
+    getcell $cell child 0 0
+
+    foreach side {gates strips} nets [list $top_nets $bottom_nets] {
+        set previous ""
+        set exits 0
+        foreach contact [dict get $info $side] net $nets {
+            lassign $contact cx cy0 cy1
+            set cx [expr {$origin_x + $cx}]
+            set cy [expr {$origin_y + ($cy0 + $cy1) / 2.0}]
+            if {$previous ne "" && [lindex $previous 0] eq $net} {
+                paint_box metal1 [expr {[lindex $previous 1] - 0.13}] [expr {$cy - 0.15}] \
+                    [expr {$cx + 0.13}] [expr {$cy + 0.15}]
+            }
+            if {[info exists trunk_x($net)]} {
+                climb $net $cx [expr {$cy + 0.5 - $exits}]
+                incr exits
+            }
+            set previous [list $net $cx]
+        }
+    }
+    lassign [dict get $info guard] gx gy0 gy1
+    climb $body [expr {$origin_x + $gx}] [expr {$origin_y + $gy0 + 1.0}]
+}
+
+# via stack from metal1 at (x, y) up to metal4, then left to the net's trunk
+proc climb {net x y} {
+    global trunk_x extra_y
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    set trunk $trunk_x($net)
+    paint_box metal4 [expr {$trunk - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_box via3 [expr {$trunk - 0.16}] [expr {$y - 0.16}] [expr {$trunk + 0.16}] [expr {$y + 0.16}]
+    lappend extra_y($net) $y
+}
+
 # a MOS cell of nf fingers, each w wide
 proc mos {kind w l nf} {
     set cell [string map {. p} "${kind}_w${w}_l${l}_nf${nf}"]
@@ -296,6 +355,7 @@ proc cap {cell x y top_net bottom_net} {
     load rx_core
     set info $devices($cell)
     lassign [dict get $info bbox] x0 y0 x1 y1
+    set x1 [dict get $info plate_right]
     set origin_x [on_grid [expr {$x - $x1}]]
     set origin_y [on_grid $y]
     box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
@@ -317,17 +377,35 @@ proc cap {cell x y top_net bottom_net} {
 
 set tracks [dict create]
 set taps [dict create]
-load rx_core
 set cursor_y 0.0
-set row_x 16.0
+set right_x 0.0
 
-# trunks, left to right
-set trunk_order {vss vdd amp sum vcm ibias_ota ota_bias_p ota_tail ota_cas_n ota_cas_p ota_mirror ota_fold_p ota_fold_n}
+# trunks: ports and shared nets first, then the OTA's and the slicer's own,
+# which share columns because the OTA lies wholly above the slicer
+set ports {sum vcm amp vth trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 rx_data ibias_ota ibias_slc vdd vss}
+set shared_trunks {vss vdd amp sum vcm ibias_ota vth trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 rx_data ibias_slc}
+set ota_trunks {ota_bias_p ota_tail ota_cas_n ota_cas_p ota_mirror ota_fold_p ota_fold_n}
+set slicer_trunks {slc_mirror slc_stage1 slc_stage2 slc_out_b slc_tail_main slc_tail_aux slc_hys_gate
+    slc_tap_mid slc_hys0_b slc_hys1_b slc_sign_b slc_trim_unit0 slc_trim_unit1 slc_trim_unit2
+    slc_hi_a slc_hi_b slc_hi_sel slc_lo_sel slc_lo_a slc_lo_b
+    slc_tap_hi20 slc_tap_hi30 slc_tap_hi40 slc_tap_hi50 slc_tap_lo20 slc_tap_lo30 slc_tap_lo40 slc_tap_lo50}
 set index 0
-foreach net $trunk_order {
+foreach net $shared_trunks {
     set trunk_x($net) [expr {$index * $pitch_trunk}]
     incr index
 }
+set first $index
+foreach net $ota_trunks {
+    set trunk_x($net) [expr {$index * $pitch_trunk}]
+    incr index
+}
+set index $first
+foreach net $slicer_trunks {
+    set trunk_x($net) [expr {$index * $pitch_trunk}]
+    incr index
+}
+set trunk_order [concat $shared_trunks $ota_trunks $slicer_trunks]
+set row_x [expr {$index * $pitch_trunk + 2.0}]
 
 # OTA pfets on vdd: bias diodes, tail, top mirror and cascodes
 row ota_p {vdd ota_bias_p ota_cas_p ota_mirror} \
@@ -362,16 +440,126 @@ row ota_n {vss ibias_ota ota_cas_n} \
     [list [mos nfet_01v8 0.5 14 1] ota_cas_n {vss ota_cas_n} vss] \
 ]
 
-# MIM load on the OTA output
+# MIM load on the OTA output, left of the trunks
 device mim_w5p6_l5p6 sky130_fd_pr__cap_mim_m3_1 {w 5.6 l 5.6}
-cap mim_w5p6_l5p6 -1.0 -40.0 amp vss
+cap mim_w5p6_l5p6 -1.0 [expr {$cursor_y + 8.0}] amp vss
+set slicer_top $cursor_y
 
-# ports
-set ports {sum vcm amp ibias_ota vdd vss}
+# slicer pfets on vdd: load mirror, second stage, inverters
+row slc_p {vdd slc_mirror slc_stage1 slc_stage2 slc_out_b hys0 hys1 trim_os3} \
+    {vdd slc_mirror slc_stage1 slc_stage2 slc_out_b rx_data slc_hys0_b slc_hys1_b slc_sign_b} [list \
+    [list [mos pfet_01v8 2 8 6] {*}[units vdd vdd {{slc_mirror slc_mirror} {slc_mirror slc_stage1}}] vdd] \
+    [list [mos pfet_01v8 2 8 1] slc_stage1 {vdd slc_stage2} vdd] \
+    [list [mos pfet_01v8 0.84 0.5 1] slc_stage2 {vdd slc_out_b} vdd] \
+    [list [mos pfet_01v8 1 0.15 1] slc_out_b {vdd rx_data} vdd] \
+    [list [mos pfet_01v8 0.84 0.15 1] hys0 {vdd slc_hys0_b} vdd] \
+    [list [mos pfet_01v8 0.84 0.15 1] hys1 {vdd slc_hys1_b} vdd] \
+    [list [mos pfet_01v8 0.84 0.15 1] trim_os3 {vdd slc_sign_b} vdd] \
+]
+
+# slicer main pair (left) and hysteresis pair (right), crossed over two rows
+set pair_gates {slc_tail_main amp vth slc_hys_gate slc_tap_mid slc_tail_aux}
+set pair_strips {vss slc_tail_main slc_mirror slc_stage1 slc_tail_aux}
+set pair [mos nfet_01v8 2 2 10]
+row slc_pair_a $pair_gates $pair_strips [list \
+    [list $pair {*}[units slc_tail_main slc_tail_main {{amp slc_mirror} {vth slc_stage1} {vth slc_stage1} {amp slc_mirror}}] vss] \
+    [list $pair {*}[units slc_tail_aux slc_tail_aux {{slc_hys_gate slc_mirror} {slc_tap_mid slc_stage1} \
+        {slc_tap_mid slc_stage1} {slc_hys_gate slc_mirror}}] vss] \
+]
+row slc_pair_b $pair_gates $pair_strips [list \
+    [list $pair {*}[units slc_tail_main slc_tail_main {{vth slc_stage1} {amp slc_mirror} {amp slc_mirror} {vth slc_stage1}}] vss] \
+    [list $pair {*}[units slc_tail_aux slc_tail_aux {{slc_tap_mid slc_stage1} {slc_hys_gate slc_mirror} \
+        {slc_hys_gate slc_mirror} {slc_tap_mid slc_stage1}}] vss] \
+]
+
+# slicer bias: termination, tails, second stage sink, trim sources
+row slc_n {vss ibias_slc} \
+    {vss ibias_slc slc_tail_main slc_tail_aux slc_stage2 slc_trim_unit0 slc_trim_unit1 slc_trim_unit2} [list \
+    [list [mos nfet_01v8 2 4 1] ibias_slc {vss ibias_slc} vss] \
+    [list [mos nfet_01v8 2 4 6] {*}[units vss vss {{ibias_slc slc_tail_main} {ibias_slc slc_tail_aux}}] vss] \
+    [list [mos nfet_01v8 2 4 1] ibias_slc {vss slc_stage2} vss] \
+    [list [mos nfet_01v8 0.5 16 1] ibias_slc {vss slc_trim_unit0} vss] \
+    [list [mos nfet_01v8 1 16 1] ibias_slc {vss slc_trim_unit1} vss] \
+    [list [mos nfet_01v8 2 16 1] ibias_slc {vss slc_trim_unit2} vss] \
+]
+
+# slicer nfet logic: inverters, trim switches and sign
+set switch [mos nfet_01v8 0.42 0.15 1]
+row slc_logic_n {slc_stage2 slc_out_b hys0 hys1 trim_os3 trim_os0 trim_os1 trim_os2 slc_sign_b} \
+    {vss slc_out_b rx_data slc_hys0_b slc_hys1_b slc_sign_b slc_trim_unit0 slc_trim_unit1 slc_trim_unit2
+        slc_trim_sum slc_mirror slc_stage1} [list \
+    [list [mos nfet_01v8 0.42 0.5 1] slc_stage2 {vss slc_out_b} vss] \
+    [list [mos nfet_01v8 0.5 0.15 1] slc_out_b {vss rx_data} vss] \
+    [list $switch hys0 {vss slc_hys0_b} vss] \
+    [list $switch hys1 {vss slc_hys1_b} vss] \
+    [list $switch trim_os3 {vss slc_sign_b} vss] \
+    [list $switch trim_os0 {slc_trim_unit0 slc_trim_sum} vss] \
+    [list $switch trim_os1 {slc_trim_unit1 slc_trim_sum} vss] \
+    [list $switch trim_os2 {slc_trim_unit2 slc_trim_sum} vss] \
+    [list $switch trim_os3 {slc_trim_sum slc_mirror} vss] \
+    [list $switch slc_sign_b {slc_trim_sum slc_stage1} vss] \
+]
+
+# hysteresis tap select and feedback, pfets then nfets
+set select_strips {slc_tap_hi20 slc_tap_hi30 slc_tap_hi40 slc_tap_hi50 slc_hi_a slc_hi_b slc_hi_sel
+    slc_hys_gate slc_lo_sel slc_lo_a slc_lo_b slc_tap_lo20 slc_tap_lo30 slc_tap_lo40 slc_tap_lo50}
+set switch [mos pfet_01v8 0.42 0.15 1]
+row slc_select_p {hys0 slc_hys0_b hys1 slc_hys1_b rx_data slc_out_b} [concat vdd $select_strips] [list \
+    [list $switch hys0 {slc_tap_hi20 slc_hi_a} vdd] \
+    [list $switch slc_hys0_b {slc_tap_hi30 slc_hi_a} vdd] \
+    [list $switch hys0 {slc_tap_hi40 slc_hi_b} vdd] \
+    [list $switch slc_hys0_b {slc_tap_hi50 slc_hi_b} vdd] \
+    [list $switch hys1 {slc_hi_a slc_hi_sel} vdd] \
+    [list $switch slc_hys1_b {slc_hi_b slc_hi_sel} vdd] \
+    [list $switch rx_data {slc_hi_sel slc_hys_gate} vdd] \
+    [list $switch slc_out_b {slc_lo_sel slc_hys_gate} vdd] \
+    [list $switch hys1 {slc_lo_a slc_lo_sel} vdd] \
+    [list $switch slc_hys1_b {slc_lo_b slc_lo_sel} vdd] \
+    [list $switch hys0 {slc_tap_lo20 slc_lo_a} vdd] \
+    [list $switch slc_hys0_b {slc_tap_lo30 slc_lo_a} vdd] \
+    [list $switch hys0 {slc_tap_lo40 slc_lo_b} vdd] \
+    [list $switch slc_hys0_b {slc_tap_lo50 slc_lo_b} vdd] \
+]
+set switch [mos nfet_01v8 0.42 0.15 1]
+row slc_select_n {hys0 slc_hys0_b hys1 slc_hys1_b rx_data slc_out_b} [concat vss $select_strips] [list \
+    [list $switch slc_hys0_b {slc_tap_hi20 slc_hi_a} vss] \
+    [list $switch hys0 {slc_tap_hi30 slc_hi_a} vss] \
+    [list $switch slc_hys0_b {slc_tap_hi40 slc_hi_b} vss] \
+    [list $switch hys0 {slc_tap_hi50 slc_hi_b} vss] \
+    [list $switch slc_hys1_b {slc_hi_a slc_hi_sel} vss] \
+    [list $switch hys1 {slc_hi_b slc_hi_sel} vss] \
+    [list $switch slc_out_b {slc_hi_sel slc_hys_gate} vss] \
+    [list $switch rx_data {slc_lo_sel slc_hys_gate} vss] \
+    [list $switch slc_hys1_b {slc_lo_a slc_lo_sel} vss] \
+    [list $switch hys1 {slc_lo_b slc_lo_sel} vss] \
+    [list $switch slc_hys0_b {slc_tap_lo20 slc_lo_a} vss] \
+    [list $switch hys0 {slc_tap_lo30 slc_lo_a} vss] \
+    [list $switch slc_hys0_b {slc_tap_lo40 slc_lo_b} vss] \
+    [list $switch hys0 {slc_tap_lo50 slc_lo_b} vss] \
+]
+
+# hysteresis string, 10 kohm steps, bars joined in series through the tracks
+device res_w0p35_l9p07 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 9.07 nx 10 viagl 100}
+row slc_string {slc_tap_hi50 slc_tap_hi30 slc_hi10 slc_lo10 slc_tap_lo30 slc_tap_lo50} \
+    {vss slc_tap_hi40 slc_tap_hi20 slc_tap_mid slc_tap_lo20 slc_tap_lo40} [list \
+    [list res_w0p35_l9p07 \
+        {slc_tap_hi50 slc_tap_hi30 slc_tap_hi30 slc_hi10 slc_hi10 slc_lo10 slc_lo10 slc_tap_lo30 slc_tap_lo30 slc_tap_lo50} \
+        {slc_tap_hi40 slc_tap_hi40 slc_tap_hi20 slc_tap_hi20 slc_tap_mid slc_tap_mid slc_tap_lo20 slc_tap_lo20 slc_tap_lo40 slc_tap_lo40} \
+        vss] \
+]
+
+# long ends of the string, right of the rows
+device res_w0p35_l169p66 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 169.66 nx 10 viagl 100}
+column res_w0p35_l169p66 [expr {$right_x + 3.0}] $slicer_top \
+    {vdd top2 top2 top4 top4 slc_tap_lo50 bottom3 bottom3 bottom1 bottom1} \
+    {top1 top1 top3 top3 slc_tap_hi50 bottom4 bottom4 bottom2 bottom2 vss} vss
+
+# ports on the trunks' top ends
 load rx_core
-set top_y 2.0
+set top_y 1.0
 wire_up $trunk_order $ports $top_y
 label_ports $ports $top_y
 save rx_core
 gds write rx_core
+puts "rx_core: written"
 quit -noprompt
