@@ -227,8 +227,9 @@ proc row {name gate_nets strip_nets device_list} {
 }
 
 # draw every track, and every trunk with its vias
-proc wire_up {trunk_order ports top_y} {
-    global tracks taps trunk_x extra_y
+proc wire_up {edge_ports top_y} {
+    global tracks taps trunk_x trunk_top extra_y
+    set trunk_order [lsort [array names trunk_x]]
     set span [dict create]
     dict for {channel nets} $tracks {
         dict for {net y} $nets {
@@ -250,13 +251,14 @@ proc wire_up {trunk_order ports top_y} {
         if {[info exists extra_y($net)]} {
             set ys [concat $ys $extra_y($net)]
         }
-        if {[lsearch $ports $net] >= 0} {
+        if {[lsearch $edge_ports $net] >= 0} {
             lappend ys $top_y
         }
         set x $trunk_x($net)
         set y0 [tcl::mathfunc::min {*}$ys]
         set y1 [tcl::mathfunc::max {*}$ys]
         paint_box metal3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+        set trunk_top($net) $y1
         foreach y [dict get $span $net] {
             paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
         }
@@ -275,14 +277,15 @@ proc wire_up {trunk_order ports top_y} {
 }
 
 # port labels on the trunks' top ends
-proc label_ports {ports top_y} {
-    global trunk_x
+proc label_ports {ports} {
+    global trunk_x trunk_top
     set index 1
     foreach net $ports {
         set x $trunk_x($net)
-        paint_box metal3 [expr {$x - 0.2}] [expr {$top_y - 0.4}] [expr {$x + 0.2}] [expr {$top_y + 0.2}]
-        box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$top_y - 0.4}]]um \
-            [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$top_y + 0.2}]]um
+        set y $trunk_top($net)
+        paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.6}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$y - 0.6}]]um \
+            [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$y + 0.2}]]um
         label $net c metal3
         port make $index
         incr index
@@ -380,32 +383,57 @@ set taps [dict create]
 set cursor_y 0.0
 set right_x 0.0
 
-# trunks: ports and shared nets first, then the OTA's and the slicer's own,
-# which share columns because the OTA lies wholly above the slicer
+# port trunks along the left edge, where the ports are labelled at the top
+# The OTA output amp is labelled on its own trunk instead, which stays
+# short because every femtofarad on it slows the loop.
 set ports {sum vcm amp vth trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 rx_data ibias_ota ibias_slc vdd vss}
-set shared_trunks {vss vdd amp sum vcm ibias_ota vth trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 rx_data ibias_slc}
-set ota_trunks {ota_bias_p ota_tail ota_cas_n ota_cas_p ota_mirror ota_fold_p ota_fold_n}
-set slicer_trunks {slc_mirror slc_stage1 slc_stage2 slc_out_b slc_tail_main slc_tail_aux slc_hys_gate
-    slc_tap_mid slc_hys0_b slc_hys1_b slc_sign_b slc_trim_unit0 slc_trim_unit1 slc_trim_unit2
-    slc_hi_a slc_hi_b slc_hi_sel slc_lo_sel slc_lo_a slc_lo_b
-    slc_tap_hi20 slc_tap_hi30 slc_tap_hi40 slc_tap_hi50 slc_tap_lo20 slc_tap_lo30 slc_tap_lo40 slc_tap_lo50}
+set edge_ports {vss vdd sum vcm ibias_ota vth trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 rx_data ibias_slc}
 set index 0
-foreach net $shared_trunks {
+foreach net $edge_ports {
     set trunk_x($net) [expr {$index * $pitch_trunk}]
     incr index
 }
-set first $index
-foreach net $ota_trunks {
-    set trunk_x($net) [expr {$index * $pitch_trunk}]
-    incr index
-}
-set index $first
-foreach net $slicer_trunks {
-    set trunk_x($net) [expr {$index * $pitch_trunk}]
-    incr index
-}
-set trunk_order [concat $shared_trunks $ota_trunks $slicer_trunks]
 set row_x [expr {$index * $pitch_trunk + 2.0}]
+
+# inner trunks, each near the middle of its net's stubs
+array set trunk_x {
+    slc_tap_hi30    17.0
+    slc_tap_hi20    18.0
+    slc_tap_hi40    19.0
+    slc_tap_hi50    20.0
+    slc_hi_a        21.0
+    slc_hi_b        23.5
+    slc_out_b       24.5
+    slc_tail_aux    27.0
+    slc_hi_sel      27.0
+    slc_tap_mid     28.0
+    slc_hys_gate    29.0
+    ota_tail        29.0
+    slc_hys1_b      30.0
+    slc_hys0_b      31.0
+    slc_sign_b      32.0
+    slc_tap_lo20    32.0
+    slc_tap_lo40    33.0
+    slc_tap_lo50    34.0
+    slc_tap_lo30    35.0
+    slc_stage2      35.5
+    ota_bias_p      35.5
+    slc_lo_sel      36.0
+    slc_lo_a        37.0
+    slc_lo_b        39.5
+    ota_fold_p      45.5
+    slc_stage1      46.0
+    slc_tail_main   47.0
+    slc_mirror      48.0
+    slc_trim_unit0  49.5
+    ota_fold_n      50.5
+    ota_mirror      58.0
+    slc_trim_unit1  59.5
+    ota_cas_n       64.0
+    slc_trim_unit2  69.5
+    amp             70.0
+    ota_cas_p       77.0
+}
 
 # OTA pfets on vdd: bias diodes, tail, top mirror and cascodes
 row ota_p {vdd ota_bias_p ota_cas_p ota_mirror} \
@@ -445,31 +473,31 @@ device mim_w5p6_l5p6 sky130_fd_pr__cap_mim_m3_1 {w 5.6 l 5.6}
 cap mim_w5p6_l5p6 -1.0 [expr {$cursor_y + 8.0}] amp vss
 set slicer_top $cursor_y
 
-# slicer pfets on vdd: load mirror, second stage, inverters
+# slicer pfets on vdd: inverters, second stage, load mirror
 row slc_p {vdd slc_mirror slc_stage1 slc_stage2 slc_out_b hys0 hys1 trim_os3} \
     {vdd slc_mirror slc_stage1 slc_stage2 slc_out_b rx_data slc_hys0_b slc_hys1_b slc_sign_b} [list \
-    [list [mos pfet_01v8 2 8 6] {*}[units vdd vdd {{slc_mirror slc_mirror} {slc_mirror slc_stage1}}] vdd] \
-    [list [mos pfet_01v8 2 8 1] slc_stage1 {vdd slc_stage2} vdd] \
     [list [mos pfet_01v8 0.84 0.5 1] slc_stage2 {vdd slc_out_b} vdd] \
     [list [mos pfet_01v8 1 0.15 1] slc_out_b {vdd rx_data} vdd] \
     [list [mos pfet_01v8 0.84 0.15 1] hys0 {vdd slc_hys0_b} vdd] \
     [list [mos pfet_01v8 0.84 0.15 1] hys1 {vdd slc_hys1_b} vdd] \
     [list [mos pfet_01v8 0.84 0.15 1] trim_os3 {vdd slc_sign_b} vdd] \
+    [list [mos pfet_01v8 2 8 1] slc_stage1 {vdd slc_stage2} vdd] \
+    [list [mos pfet_01v8 2 8 6] {*}[units vdd vdd {{slc_mirror slc_mirror} {slc_mirror slc_stage1}}] vdd] \
 ]
 
-# slicer main pair (left) and hysteresis pair (right), crossed over two rows
+# slicer hysteresis pair (left) and main pair (right), crossed over two rows
 set pair_gates {slc_tail_main amp vth slc_hys_gate slc_tap_mid slc_tail_aux}
 set pair_strips {vss slc_tail_main slc_mirror slc_stage1 slc_tail_aux}
 set pair [mos nfet_01v8 2 2 10]
 row slc_pair_a $pair_gates $pair_strips [list \
-    [list $pair {*}[units slc_tail_main slc_tail_main {{amp slc_mirror} {vth slc_stage1} {vth slc_stage1} {amp slc_mirror}}] vss] \
     [list $pair {*}[units slc_tail_aux slc_tail_aux {{slc_hys_gate slc_mirror} {slc_tap_mid slc_stage1} \
         {slc_tap_mid slc_stage1} {slc_hys_gate slc_mirror}}] vss] \
+    [list $pair {*}[units slc_tail_main slc_tail_main {{amp slc_mirror} {vth slc_stage1} {vth slc_stage1} {amp slc_mirror}}] vss] \
 ]
 row slc_pair_b $pair_gates $pair_strips [list \
-    [list $pair {*}[units slc_tail_main slc_tail_main {{vth slc_stage1} {amp slc_mirror} {amp slc_mirror} {vth slc_stage1}}] vss] \
     [list $pair {*}[units slc_tail_aux slc_tail_aux {{slc_tap_mid slc_stage1} {slc_hys_gate slc_mirror} \
         {slc_hys_gate slc_mirror} {slc_tap_mid slc_stage1}}] vss] \
+    [list $pair {*}[units slc_tail_main slc_tail_main {{vth slc_stage1} {amp slc_mirror} {amp slc_mirror} {vth slc_stage1}}] vss] \
 ]
 
 # slicer bias: termination, tails, second stage sink, trim sources
@@ -557,8 +585,8 @@ column res_w0p35_l169p66 [expr {$right_x + 3.0}] $slicer_top \
 # ports on the trunks' top ends
 load rx_core
 set top_y 1.0
-wire_up $trunk_order $ports $top_y
-label_ports $ports $top_y
+wire_up $edge_ports $top_y
+label_ports $ports
 save rx_core
 gds write rx_core
 puts "rx_core: written"
