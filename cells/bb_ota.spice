@@ -43,15 +43,4 @@ XBPD cas_p cas_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=
 * output load, sets the closed-loop corner near 400 kHz with Cf and the slicer
 XCL out vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
-* estimated wire load
-cw_tail tail vss 3f
-cw_fold_p fold_p vss 3f
-cw_fold_n fold_n vss 3f
-cw_mirror mirror vss 3f
-cw_top_p top_p vss 2f
-cw_top_n top_n vss 2f
-cw_bias_p bias_p vss 2f
-cw_cas_n cas_n vss 2f
-cw_cas_p cas_p vss 2f
-
 .ends bb_ota

@@ -117,45 +117,4 @@ Xtrim_sw2 trim_sum trim_os2 trim_unit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xsign_neg mirror trim_os3 trim_sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsign_pos stage1 sign_b trim_sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load
-cw_tail_main tail_main vss 3f
-cw_tail_aux tail_aux vss 3f
-cw_mirror mirror vss 3f
-cw_stage1 stage1 vss 3f
-cw_stage2 stage2 vss 2f
-cw_out_b out_b vss 2f
-cw_hys_gate hys_gate vss 3f
-cw_tap_mid tap_mid vss 3f
-cw_hi_a hi_a vss 1f
-cw_hi_b hi_b vss 1f
-cw_hi_sel hi_sel vss 1f
-cw_lo_a lo_a vss 1f
-cw_lo_b lo_b vss 1f
-cw_lo_sel lo_sel vss 1f
-cw_tap_hi20 tap_hi20 vss 1f
-cw_tap_hi30 tap_hi30 vss 1f
-cw_tap_hi40 tap_hi40 vss 1f
-cw_tap_hi50 tap_hi50 vss 1f
-cw_tap_lo20 tap_lo20 vss 1f
-cw_tap_lo30 tap_lo30 vss 1f
-cw_tap_lo40 tap_lo40 vss 1f
-cw_tap_lo50 tap_lo50 vss 1f
-cw_hi10 hi10 vss 1f
-cw_lo10 lo10 vss 1f
-cw_top1 top1 vss 1f
-cw_top2 top2 vss 1f
-cw_top3 top3 vss 1f
-cw_top4 top4 vss 1f
-cw_bottom1 bottom1 vss 1f
-cw_bottom2 bottom2 vss 1f
-cw_bottom3 bottom3 vss 1f
-cw_bottom4 bottom4 vss 1f
-cw_hys0_b hys0_b vss 1f
-cw_hys1_b hys1_b vss 1f
-cw_sign_b sign_b vss 1f
-cw_trim_sum trim_sum vss 2f
-cw_trim_unit0 trim_unit0 vss 1f
-cw_trim_unit1 trim_unit1 vss 1f
-cw_trim_unit2 trim_unit2 vss 1f
-
 .ends slicer
