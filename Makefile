@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: install demo test pytest layout signoff decode-ramp gmin history-stimulus
+.PHONY: install demo test pytest layout layout-png signoff decode-ramp gmin history-stimulus
 
 install: $(VENV)/installed
 
@@ -30,6 +30,11 @@ build/layout/rx_core.gds: layout/rx_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl > magic.log 2>&1 < /dev/null; \
 		grep -v "^Diagnostic" magic.log | grep -i -A2 "error" && exit 1; test -s rx_core.gds
+	@grep "^rx_core:" build/layout/magic.log
+
+# redraw the layout's picture in doc/ with the klayout module of $$PYTHON_EXE
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/rx_core.gds doc/rx_core_layout.png
 
 pytest: install
 	python3 -m pytest -v tests
