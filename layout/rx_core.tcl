@@ -64,11 +64,19 @@ proc device {cell type params} {
     set info [dict create bbox $bbox]
     if {[string match *cap_mim* $type]} {
         dict set info top [lindex [dict get $rects mimcapcontact] 0]
-        set right -1e9
+        set plate {1e9 1e9 -1e9 -1e9}
         foreach rect [dict get $rects metal3] {
-            set right [expr {max($right, [lindex $rect 2])}]
+            lassign $rect x0 y0 x1 y1
+            set plate [list [expr {min([lindex $plate 0], $x0)}] [expr {min([lindex $plate 1], $y0)}] \
+                [expr {max([lindex $plate 2], $x1)}] [expr {max([lindex $plate 3], $y1)}]]
         }
-        dict set info plate_right $right
+        dict set info plate $plate
+        set capm_right -1e9
+        foreach rect [dict get $rects mimcap] {
+            set capm_right [expr {max($capm_right, [lindex $rect 2])}]
+        }
+        set strip_left [lindex [lindex [dict get $rects via3] 0] 0]
+        dict set info via_x [expr {($capm_right + $strip_left) / 2.0}]
         set devices($cell) $info
         return
     }
@@ -152,6 +160,7 @@ proc track_y {channel net} {
 
 # metal1 stub from (x, y_from) to a track, with its via1
 proc stub {channel net x y_from} {
+    set x [on_grid $x]
     set y [track_y $channel $net]
     if {$y < $y_from} {
         paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y_from
@@ -314,6 +323,8 @@ proc column {cell x y top_nets bottom_nets body} {
             lassign $contact cx cy0 cy1
             set cx [expr {$origin_x + $cx}]
             set cy [expr {$origin_y + ($cy0 + $cy1) / 2.0}]
+            set cx [on_grid $cx]
+            set cy [on_grid $cy]
             if {$previous ne "" && [lindex $previous 0] eq $net} {
                 paint_box metal1 [expr {[lindex $previous 1] - 0.13}] [expr {$cy - 0.15}] \
                     [expr {$cx + 0.13}] [expr {$cy + 0.15}]
@@ -326,12 +337,14 @@ proc column {cell x y top_nets bottom_nets body} {
         }
     }
     lassign [dict get $info guard] gx gy0 gy1
-    climb $body [expr {$origin_x + $gx}] [expr {$origin_y + $gy0 + 1.0}]
+    climb $body [expr {$origin_x + $gx}] [expr {$origin_y + ($gy0 + $gy1) / 2.0}]
 }
 
 # via stack from metal1 at (x, y) up to metal4, then left to the net's trunk
 proc climb {net x y} {
     global trunk_x extra_y
+    set x [on_grid $x]
+    set y [on_grid $y]
     paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -351,31 +364,33 @@ proc mos {kind w l nf} {
     return $cell
 }
 
-# a MIM whose top plate goes up and over on metal4 to its net's trunk,
-# and whose bottom plate joins the trunk just right of it on metal3
-proc cap {cell x y top_net bottom_net} {
+# a MIM standing on a channel track
+# Its bottom plate drops to the track through a via2 beside the capacitor
+# proper, and its top plate goes up and over on metal4 to its net's trunk.
+proc cap {cell x channel bottom_net top_net} {
     global devices trunk_x extra_y
-    load rx_core
     set info $devices($cell)
-    lassign [dict get $info bbox] x0 y0 x1 y1
-    set x1 [dict get $info plate_right]
-    set origin_x [on_grid [expr {$x - $x1}]]
-    set origin_y [on_grid $y]
+    lassign [dict get $info plate] px0 py0 px1 py1
+    set track [track_y $channel $bottom_net]
+    set origin_x [on_grid [expr {$x - $px0}]]
+    set origin_y [on_grid [expr {$track - 0.6 - $py0}]]
+    load rx_core
     box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
     getcell $cell child 0 0
 
+    set via_x [on_grid [expr {$origin_x + [dict get $info via_x]}]]
+    paint_box via2 [expr {$via_x - 0.14}] [expr {$track - 0.14}] [expr {$via_x + 0.14}] [expr {$track + 0.14}]
+    tap $channel $bottom_net $via_x
+
     lassign [dict get $info top] tx0 ty0 tx1 ty1
-    set plate_x [expr {$origin_x + ($tx0 + $tx1) / 2.0}]
-    set over_y [expr {$origin_y + $y1 + 1.0}]
+    set plate_x [on_grid [expr {$origin_x + ($tx0 + $tx1) / 2.0}]]
+    set over_y [expr {$origin_y + $py1 + 1.0}]
     set trunk $trunk_x($top_net)
     paint_box metal4 [expr {$plate_x - 0.25}] [expr {$origin_y + $ty0}] [expr {$plate_x + 0.25}] [expr {$over_y + 0.25}]
-    paint_box metal4 [expr {$plate_x - 0.25}] [expr {$over_y - 0.25}] [expr {$trunk + 0.25}] [expr {$over_y + 0.25}]
+    paint_box metal4 [expr {min($plate_x, $trunk) - 0.25}] [expr {$over_y - 0.25}] \
+        [expr {max($plate_x, $trunk) + 0.25}] [expr {$over_y + 0.25}]
     paint_box via3 [expr {$trunk - 0.16}] [expr {$over_y - 0.16}] [expr {$trunk + 0.16}] [expr {$over_y + 0.16}]
     lappend extra_y($top_net) $over_y
-
-    set trunk $trunk_x($bottom_net)
-    paint_box metal3 [expr {$origin_x + $x1 - 0.5}] [expr {$origin_y - 1.0}] [expr {$trunk + 0.2}] [expr {$origin_y + 1.0}]
-    lappend extra_y($bottom_net) $origin_y
 }
 
 set tracks [dict create]
@@ -468,10 +483,9 @@ row ota_n {vss ibias_ota ota_cas_n} \
     [list [mos nfet_01v8 0.5 14 1] ota_cas_n {vss ota_cas_n} vss] \
 ]
 
-# MIM load on the OTA output, left of the trunks
+# MIM load on the OTA output, right of the input pair over the OTA's vss track
 device mim_w5p6_l5p6 sky130_fd_pr__cap_mim_m3_1 {w 5.6 l 5.6}
-cap mim_w5p6_l5p6 -1.0 [expr {$cursor_y + 8.0}] amp vss
-set slicer_top $cursor_y
+cap mim_w5p6_l5p6 82.0 ota_n.gate vss amp
 
 # slicer pfets on vdd: inverters, second stage, load mirror
 row slc_p {vdd slc_mirror slc_stage1 slc_stage2 slc_out_b hys0 hys1 trim_os3} \
@@ -576,11 +590,11 @@ row slc_string {slc_tap_hi50 slc_tap_hi30 slc_hi10 slc_lo10 slc_tap_lo30 slc_tap
         vss] \
 ]
 
-# long ends of the string, right of the rows
+# long ends of the string, right of the rows from the top
 device res_w0p35_l169p66 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 169.66 nx 10 viagl 100}
-column res_w0p35_l169p66 [expr {$right_x + 3.0}] $slicer_top \
-    {vdd top2 top2 top4 top4 slc_tap_lo50 bottom3 bottom3 bottom1 bottom1} \
-    {top1 top1 top3 top3 slc_tap_hi50 bottom4 bottom4 bottom2 bottom2 vss} vss
+column res_w0p35_l169p66 [expr {$right_x + 3.0}] 0.0 \
+    {vdd top2 top2 top4 top4 bottom4 bottom4 bottom2 bottom2 vss} \
+    {top1 top1 top3 top3 slc_tap_hi50 slc_tap_lo50 bottom3 bottom3 bottom1 bottom1} vss
 
 # ports on the trunks' top ends
 load rx_core
