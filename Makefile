@@ -48,11 +48,11 @@ signoff: install
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # outside CI: decode after a 1 ms supply ramp with the carrier already on
-decode-ramp: install
+decode-ramp: install layout
 	signoff sim benches/long.toml decode_ramp --corner tt --out build/signoff/decode_ramp_tt | tee build/decode_ramp_tt.log
 
 # outside CI: gft and operating point at default gmin and at 1e-15, cold and hot
-gmin: install
+gmin: install layout
 	@for config in gmin_default gmin_low; do for corner in ss_cold ss_hot; do \
 		echo "== $$config $$corner"; \
 		signoff sim benches/$$config.toml gft --corner $$corner --out build/signoff/$${config}_$$corner || true; \
