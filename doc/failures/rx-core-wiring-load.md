@@ -6,8 +6,8 @@ With every trunk of rx_core in one bus at the left edge, the extracted core carr
 
 ## Cause
 
-Each metal2 track ran from its devices to the bus, up to 120 um, beside the tracks of other nets at 0.3 um spacing. The slower first stage of the slicer delays its two trip points unequally on the bench's ramps, which moves their midpoint.
+Each metal2 track ran from its devices to the bus, up to 120 um, beside the tracks of other nets at 0.3 um spacing. The likely cause of the shifted mean is the extra load on the slicer's first stage, which delays the two trip points on the bench's ramps by different amounts. No run isolated that.
 
 ## Fix
 
-Only the ports keep their trunks in the left bus. Every inner net has its trunk beside its devices, the slicer's inverters sit above the logic that they drive, and the MIM stands next to the `amp` trunk. The extracted wiring is now 53 fF on `mirror`, 40 fF on `stage1` and 37 fF on `amp`. The threshold run with 30 samples at tt then gave -0.07 mV mean and 0.33 mV sigma. That row is stated at tt only, so no other corner was run for it.
+Only the ports keep their trunks in the left bus. Every inner net has its trunk beside its devices, the slicer's inverters sit above the logic that they drive, and the MIM stands next to the `amp` trunk. The extracted wiring is now 52 fF on `mirror`, 40 fF on `stage1` and 37 fF on `amp`. The threshold run with 30 samples at tt then gave -0.07 mV mean and 0.33 mV sigma. That row is stated at tt only, so no other corner was run for it.
