@@ -1,12 +1,5 @@
 # rx_core layout
 
-# Devices come from the sky130A generators. Every device is its own cell,
-# drawn once and read back from its .mag file for the places of its contacts.
-# Wiring is in three layers: metal1 stubs run up from the gates and down from
-# the diffusions into the channels between rows, metal2 tracks run along the
-# channels, and metal3 trunks on the left join a net's tracks. Metal4 carries
-# the MIM's top plate and the long resistor column's ends.
-
 set pitch_track 0.6
 set pitch_trunk 1.0
 set row_gap 0.6
@@ -50,9 +43,11 @@ proc read_cell {cell} {
     return [list $rects $bbox]
 }
 
-# draw a device cell once, then sort its contacts into gates, diffusions and guard
-# A MOS has its gate contacts in the top row; a resistor array has its
-# upper ends as "gates" and its lower ends as "strips".
+# draw a device cell once from the kit's generator, then sort its contacts
+# Every device is its own cell, read back from its .mag file for the places
+# of its contacts. A MOS has its gate contacts in the top row and its guard
+# ring contacts on the left; a resistor array has its upper ends as "gates"
+# and its lower ends as "strips".
 proc device {cell type params} {
     global devices
     if {[info exists devices($cell)]} return
@@ -124,7 +119,7 @@ proc device {cell type params} {
     set devices($cell) $info
 }
 
-# gate and diffusion nets of dummy, unit, unit, ..., dummy fingers
+# list the gate and diffusion nets of dummy, unit, unit, ..., dummy fingers
 # Each unit is two fingers of one device around its own drain, with the
 # sources shared. The dummies have drain and source on the source net, and
 # their gate on it too where LVS must drop them as shorted.
@@ -140,6 +135,11 @@ proc units {source dummy_gate unit_list} {
     lappend strips $source
     return [list $gates $strips]
 }
+
+# Metal1 stubs run up from the gates and down from the diffusions into the
+# channels above and below each row, metal2 tracks run along the channels,
+# and metal3 trunks join a net's tracks. Metal4 carries the MIM's top plate
+# and the long resistor column's ends.
 
 # remember a stub end on a channel track
 proc tap {channel net x} {
@@ -158,7 +158,7 @@ proc track_y {channel net} {
     return [dict get $tracks $channel $net]
 }
 
-# metal1 stub from (x, y_from) to a track, with its via1
+# run a metal1 stub from (x, y_from) to a track, with its via1
 proc stub {channel net x y_from} {
     set x [on_grid $x]
     set y [track_y $channel $net]
@@ -171,7 +171,7 @@ proc stub {channel net x y_from} {
     tap $channel $net $x
 }
 
-# one row: gate tracks above, devices, diffusion tracks below
+# place one row: gate tracks above, devices, diffusion tracks below
 # Each device is {cell gate_nets strip_nets body_net}; a single gate net serves every finger.
 proc row {name gate_nets strip_nets device_list} {
     global devices tracks cursor_y row_x right_x pitch_track row_gap device_gap
@@ -285,7 +285,7 @@ proc wire_up {edge_ports top_y} {
     }
 }
 
-# port labels on the trunks' top ends
+# label the ports on the trunks' top ends
 proc label_ports {ports} {
     global trunk_x trunk_top
     set index 1
@@ -301,7 +301,7 @@ proc label_ports {ports} {
     }
 }
 
-# a resistor array standing right of the rows
+# place a resistor array right of the rows
 # Neighbouring bars of one net are joined on metal1 at their ends. A net
 # that leaves the column (named in trunk_x) climbs to metal4 and runs left
 # to its trunk; the two such ends at one side of the column sit at
@@ -340,7 +340,7 @@ proc column {cell x y top_nets bottom_nets body} {
     climb $body [expr {$origin_x + $gx}] [expr {$origin_y + ($gy0 + $gy1) / 2.0}]
 }
 
-# via stack from metal1 at (x, y) up to metal4, then left to the net's trunk
+# climb from metal1 at (x, y) to metal4, then run left to the net's trunk
 proc climb {net x y} {
     global trunk_x extra_y
     set x [on_grid $x]
@@ -357,14 +357,14 @@ proc climb {net x y} {
     lappend extra_y($net) $y
 }
 
-# a MOS cell of nf fingers, each w wide
+# draw a MOS cell of nf fingers, each w wide
 proc mos {kind w l nf} {
     set cell [string map {. p} "${kind}_w${w}_l${l}_nf${nf}"]
     device $cell sky130_fd_pr__$kind [list w $w l $l nf $nf botc 0 viagl 100]
     return $cell
 }
 
-# a MIM standing on a channel track
+# place a MIM over a channel track
 # Its bottom plate drops to the track through a via2 beside the capacitor
 # proper, and its top plate goes up and over on metal4 to its net's trunk.
 proc cap {cell x channel bottom_net top_net} {
