@@ -1,6 +1,7 @@
 # prowl-wake receiver
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
