@@ -1,11 +1,14 @@
 # prowl-wake receiver
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp gmin crossings threshold-300 threshold-300-schematic decode-mismatch history-stimulus
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: install demo test pytest layout layout-png signoff decode-ramp gmin crossings threshold-300 threshold-300-schematic decode-mismatch history-stimulus
 
 install: $(VENV)/installed
 
@@ -19,7 +22,20 @@ demo: install
 	signoff sim signoff/prowl_wake.toml decode --corner tt | tee build/demo.log
 	@python3 -m prowl_wake.demo build/signoff/prowl_wake.sim.decode
 
-test: install pytest signoff
+test: install pytest layout signoff
+
+# draw rx_core from the kit's device generators; Magic exits 0 on a script error, so the GDS is the proof
+layout: build/layout/rx_core.gds
+
+build/layout/rx_core.gds: layout/rx_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl > magic.log 2>&1 < /dev/null; \
+		grep -v "^Diagnostic" magic.log | grep -i -A2 "error" && exit 1; test -s rx_core.gds
+	@grep "^rx_core:" build/layout/magic.log
+
+# redraw the layout's picture in doc/ with the klayout module of $$PYTHON_EXE
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/rx_core.gds doc/rx_core_layout.png
 
 pytest: install
 	python3 -m pytest -v tests
@@ -33,12 +49,12 @@ signoff: install
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # outside CI: decode after a 1 ms supply ramp with the carrier already on
-decode-ramp: install
+decode-ramp: install layout
 	signoff sim benches/long.toml decode_ramp --corner tt --out build/signoff/decode_ramp_tt | tee build/decode_ramp_tt.log
 
 # outside CI: gft and operating point at default gmin and at 1e-15, cold and hot,
 # then the main loop with the restore active at every corner
-gmin: install
+gmin: install layout
 	@for config in gmin_default gmin_low; do \
 		for corner in ss_cold ss_hot; do \
 			echo "== $$config gft $$corner"; \
@@ -52,19 +68,19 @@ gmin: install
 
 # outside CI: each block's shortest bench, and decode, at the crossing corners
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
-crossings: install
+crossings: install layout
 	signoff sim benches/crossings.toml startup gft gft_restore threshold detector decode \
 		--corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings | tee build/crossings.log
 
 # outside CI: the threshold error over 300 mismatch samples at tt, as signed off and on the schematic
-threshold-300: install
+threshold-300: install layout
 	signoff sim signoff/prowl_wake.toml threshold --samples 300 -j 4 --out build/signoff/threshold_300 | tee build/threshold_300.log
 
-threshold-300-schematic: install
+threshold-300-schematic: install layout
 	signoff sim signoff/prowl_wake.toml threshold --samples 300 --schematic -j 4 --out build/signoff/threshold_300_schematic | tee build/threshold_300_schematic.log
 
 # outside CI: decode at tt over 30 mismatch samples
-decode-mismatch: install
+decode-mismatch: install layout
 	signoff sim benches/mismatch.toml decode --samples 30 -j 4 --out build/signoff/decode_mismatch | tee build/decode_mismatch.log
 
 # retype the history bench's stimulus after editing benches/stimulus.py
