@@ -47,6 +47,22 @@ print idd_ua
 let idd_ua = -1e6 * idd_receiving
 print idd_ua
 
+* time field is high before the carrier starts, read at half the supply like rx_data
+* A failed measure keeps the value set here, which reads as field high throughout.
+let field_early = 25u
+let field_high = v(field) gt vhalf
+meas tran field_early integ field_high from=0 to=25u
+let field_early_us = 1e6 * field_early
+print field_early_us
+
+* baseline of amp just before the carrier
+let amp_idle = 10
+let vcm_idle = 0
+meas tran amp_idle find v(xrx.amp) at=24u
+meas tran vcm_idle find v(xrx.vcm) at=24u
+let baseline_idle_mv = 1000 * (amp_idle - vcm_idle)
+print baseline_idle_mv
+
 * baseline of amp before the pattern and at the end
 meas tran amp_rest find v(xrx.amp) at=74u
 meas tran vcm_rest find v(xrx.vcm) at=74u
@@ -64,35 +80,50 @@ let delay_us = 1e6 * (t_first_edge - 75u)
 print delay_us
 
 * sample each bit at its centre after the chain delay; trip points are vth -+ 40 mV, the design hysteresis
+* Each bit counts as an error, and the margin stays negative, until all its samples are measured.
 compose sent values 0 1 1 1 1 0 1 0 0 0 0 1 0 1 1 0
-let bit_errors = 0
-let margin = 1
+let bits = length(sent)
+let correct = 0
+let measured = 0
+let smallest = 1
 let word = 0
 let k = 0
-while k < 16
+while k < bits
   let t_sample = t_first_edge + (k + 0.5) * tbit
+  let sample = -1
+  let level = -1
+  let trip = -1
   meas tran sample find v(rx_data) at=$&t_sample
   meas tran level find v(xrx.amp) at=$&t_sample
   meas tran trip find v(xrx.vth) at=$&t_sample
-  let got = sample gt vhalf
-  let want = sent[k]
-  if got ne want
-    let bit_errors = bit_errors + 1
+  let found = (sample gt -0.5) and (level gt -0.5) and (trip gt -0.5)
+  if found
+    let measured = measured + 1
+    let got = sample gt vhalf
+    let want = sent[k]
+    if got eq want
+      let correct = correct + 1
+    end
+    if want eq 1
+      let distance = trip - 0.04 - level
+    else
+      let distance = level - trip - 0.04
+    end
+    if distance lt smallest
+      let smallest = distance
+    end
+    let word = word + got * 2^(bits - 1 - k)
   end
-  if want eq 1
-    let distance = trip - 0.04 - level
-  else
-    let distance = level - trip - 0.04
-  end
-  if distance lt margin
-    let margin = distance
-  end
-  let word = word + got * 2^(15 - k)
   let k = k + 1
+end
+let bit_errors = bits - correct
+let margin = -1
+if measured eq bits
+  let margin = smallest
 end
 let margin_mv = 1000 * margin
 print bit_errors
 print margin_mv
-echo sent 0111101000010110 as hex 7a16, received word $&word in decimal
+echo sent 0111101000010110 as hex 7a16, received word $&word in decimal from $&measured measured bits
 .endc
 .end

@@ -66,35 +66,50 @@ let delay_us = 1e6 * (t_first_edge - 1075u)
 print delay_us
 
 * sample each bit at its centre after the chain delay; trip points are vth -+ 40 mV, the design hysteresis
+* Each bit counts as an error, and the margin stays negative, until all its samples are measured.
 compose sent values 0 1 1 1 1 0 1 0 0 0 0 1 0 1 1 0
-let bit_errors = 0
-let margin = 1
+let bits = length(sent)
+let correct = 0
+let measured = 0
+let smallest = 1
 let word = 0
 let k = 0
-while k < 16
+while k < bits
   let t_sample = t_first_edge + (k + 0.5) * tbit
+  let sample = -1
+  let level = -1
+  let trip = -1
   meas tran sample find v(rx_data) at=$&t_sample
   meas tran level find v(xrx.amp) at=$&t_sample
   meas tran trip find v(xrx.vth) at=$&t_sample
-  let got = sample gt vhalf
-  let want = sent[k]
-  if got ne want
-    let bit_errors = bit_errors + 1
+  let found = (sample gt -0.5) and (level gt -0.5) and (trip gt -0.5)
+  if found
+    let measured = measured + 1
+    let got = sample gt vhalf
+    let want = sent[k]
+    if got eq want
+      let correct = correct + 1
+    end
+    if want eq 1
+      let distance = trip - 0.04 - level
+    else
+      let distance = level - trip - 0.04
+    end
+    if distance lt smallest
+      let smallest = distance
+    end
+    let word = word + got * 2^(bits - 1 - k)
   end
-  if want eq 1
-    let distance = trip - 0.04 - level
-  else
-    let distance = level - trip - 0.04
-  end
-  if distance lt margin
-    let margin = distance
-  end
-  let word = word + got * 2^(15 - k)
   let k = k + 1
+end
+let bit_errors = bits - correct
+let margin = -1
+if measured eq bits
+  let margin = smallest
 end
 let margin_mv = 1000 * margin
 print bit_errors
 print margin_mv
-echo sent 0111101000010110 as hex 7a16, received word $&word in decimal
+echo sent 0111101000010110 as hex 7a16, received word $&word in decimal from $&measured measured bits
 .endc
 .end

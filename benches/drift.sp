@@ -48,8 +48,12 @@ xload_data rx_data 0 0 vdd vdd rx_data_b sky130_fd_sc_hd__inv_1
 
 .control
 save v(det_src) v(amp) v(vcm) v(vth) v(rx_data) v(vdd)
-let bit_errors = 0
-let margin = 1
+
+* Each bit counts as an error, and the margin stays negative, until all its samples are measured.
+let bits = 32
+let correct = 0
+let measured = 0
+let smallest = 1
 
 * the carrier falls, then rises, by 100 mVpk over 20 ms
 foreach direction -0.072 0.072
@@ -75,27 +79,40 @@ foreach direction -0.072 0.072
   while k lt 16
     let t_sent = 20.1m + (k + 0.5) * tbit
     let t_sample = t_sent + 1.5u
+    let sent = -1
+    let sample = -1
+    let level = -1
+    let trip = -1
     meas tran sent find v(det_src) at=$&t_sent
     meas tran sample find v(rx_data) at=$&t_sample
     meas tran level find v(amp) at=$&t_sample
     meas tran trip find v(vth) at=$&t_sample
-    let want = sent gt det_mid
-    let got = sample gt vhalf
-    if got ne want
-      let bit_errors = bit_errors + 1
-    end
-    if want eq 1
-      let distance = trip - 0.04 - level
-    else
-      let distance = level - trip - 0.04
-    end
-    if distance lt margin
-      let margin = distance
+    let found = (sent gt -0.5) and (sample gt -0.5) and (level gt -0.5) and (trip gt -0.5)
+    if found
+      let measured = measured + 1
+      let want = sent gt det_mid
+      let got = sample gt vhalf
+      if got eq want
+        let correct = correct + 1
+      end
+      if want eq 1
+        let distance = trip - 0.04 - level
+      else
+        let distance = level - trip - 0.04
+      end
+      if distance lt smallest
+        let smallest = distance
+      end
     end
     let k = k + 1
   end
 end
 
+let bit_errors = bits - correct
+let margin = -1
+if measured eq bits
+  let margin = smallest
+end
 let margin_mv = 1000 * margin
 print bit_errors
 print margin_mv

@@ -51,30 +51,46 @@ let det_mid = 0.5 * (vecmax(v(det_src)) + vecmin(v(det_src)))
 let delay = 1.5u
 
 * sample bits 4 to 66 at their centres, after the chain delay
-let bit_errors = 0
-let margin = 1
+* Each bit counts as an error, and the margin stays negative, until all its samples are measured.
+let bits = 63
+let correct = 0
+let measured = 0
+let smallest = 1
 let k = 4
 while k lt 67
   let t_sent = (k + 0.5) * tbit
   let t_sample = t_sent + delay
+  let sent = -1
+  let sample = -1
+  let level = -1
+  let trip = -1
   meas tran sent find v(det_src) at=$&t_sent
   meas tran sample find v(rx_data) at=$&t_sample
   meas tran level find v(amp) at=$&t_sample
   meas tran trip find v(vth) at=$&t_sample
-  let want = sent gt det_mid
-  let got = sample gt vhalf
-  if got ne want
-    let bit_errors = bit_errors + 1
-  end
-  if want eq 1
-    let distance = trip - 0.04 - level
-  else
-    let distance = level - trip - 0.04
-  end
-  if distance lt margin
-    let margin = distance
+  let found = (sent gt -0.5) and (sample gt -0.5) and (level gt -0.5) and (trip gt -0.5)
+  if found
+    let measured = measured + 1
+    let want = sent gt det_mid
+    let got = sample gt vhalf
+    if got eq want
+      let correct = correct + 1
+    end
+    if want eq 1
+      let distance = trip - 0.04 - level
+    else
+      let distance = level - trip - 0.04
+    end
+    if distance lt smallest
+      let smallest = distance
+    end
   end
   let k = k + 1
+end
+let bit_errors = bits - correct
+let margin = -1
+if measured eq bits
+  let margin = smallest
 end
 let margin_mv = 1000 * margin
 print bit_errors
