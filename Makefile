@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp gmin history-stimulus
+.PHONY: install demo test pytest signoff decode-ramp idle-long gmin history-stimulus
 
 install: $(VENV)/installed
 
@@ -32,9 +32,25 @@ signoff: install
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+LONG_CORNERS := tt ss_cold ff_hot
+
 # outside CI: decode after a 1 ms supply ramp with the carrier already on
 decode-ramp: install
-	signoff sim benches/long.toml decode_ramp --corner tt --out build/signoff/decode_ramp_tt | tee build/decode_ramp_tt.log
+	@status=0; for corner in $(LONG_CORNERS); do \
+		echo "== decode_ramp $$corner"; \
+		signoff sim benches/long.toml decode_ramp --corner $$corner -j 1 --out build/signoff/decode_ramp_$$corner \
+			> build/decode_ramp_$$corner.log 2>&1 || status=1; \
+		cat build/decode_ramp_$$corner.log; \
+	done; exit $$status
+
+# outside CI: 1 ms of idle after power-up, then the carrier and the pattern
+idle-long: install
+	@status=0; for corner in $(LONG_CORNERS); do \
+		echo "== idle_long $$corner"; \
+		signoff sim benches/long.toml idle_long --corner $$corner -j 1 --out build/signoff/idle_long_$$corner \
+			> build/idle_long_$$corner.log 2>&1 || status=1; \
+		cat build/idle_long_$$corner.log; \
+	done; exit $$status
 
 # outside CI: gft and operating point at default gmin and at 1e-15, cold and hot
 gmin: install
