@@ -207,12 +207,14 @@ Xwatch_charge7 watch_charge7 pbias watch_charge6 vdd sky130_fd_pr__pfet_01v8 w=1
 Xwatch_charge8 watch_charge8 pbias watch_charge7 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwatch_charge_gate watch_ramp watch_b watch_charge8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set the count, about 1.3 pF
-Xwatch_cap watch_ramp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* set the count with an nmos gate, about 1.4 pF in inversion
+* A MIM capacitor follows the kit's capacitor corner, which moves with the resistor corner,
+* so the count would spread over the corners more than twice as widely.
+Xwatch_cap vss watch_ramp vss vss sky130_fd_pr__nfet_01v8 w=13 l=13 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * raise the trip device's source by 250 nA in 2 Mohm while the watchdog counts
-* The trip level is then the start level plus this drop, so the count scales with one poly
-* resistor and one MIM capacitor and not with the supply or the threshold.
+* The trip level is then the start level plus this drop, so the count scales with the poly
+* resistor and the gate capacitance and not with the supply or the threshold.
 Xwatch_ref_src watch_ref_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=8 l=4 ad=2.32 as=2.32 pd=20.64 ps=20.64
 Xwatch_ref_gate watch_ref watch_b watch_ref_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xwatch_ref_bar1 watch_ref watch_ref1 vss sky130_fd_pr__res_high_po w=0.35 l=125
