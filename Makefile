@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp idle-long gmin history-stimulus
+.PHONY: install demo test pytest signoff decode-ramp idle-long ramp-idle gmin history-stimulus
 
 install: $(VENV)/installed
 
@@ -41,6 +41,15 @@ decode-ramp: install
 		signoff sim benches/long.toml decode_ramp --corner $$corner -j 1 --out build/signoff/decode_ramp_$$corner \
 			> build/decode_ramp_$$corner.log 2>&1 || status=1; \
 		cat build/decode_ramp_$$corner.log; \
+	done; exit $$status
+
+# outside CI: rest of amp after a 1 ms supply ramp without carrier
+ramp-idle: install
+	@status=0; for corner in $(LONG_CORNERS); do \
+		echo "== ramp_idle $$corner"; \
+		signoff sim benches/long.toml ramp_idle --corner $$corner -j 1 --out build/signoff/ramp_idle_$$corner \
+			> build/ramp_idle_$$corner.log 2>&1 || status=1; \
+		cat build/ramp_idle_$$corner.log; \
 	done; exit $$status
 
 # outside CI: 1 ms of idle after power-up, then the carrier and the pattern
