@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: install demo test pytest layout layout-png signoff decode-ramp gmin crossings threshold-300 threshold-300-schematic decode-mismatch history-stimulus
+.PHONY: install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch history-stimulus
 
 install: $(VENV)/installed
 
@@ -48,9 +48,16 @@ signoff: install
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# outside CI: decode after a 1 ms supply ramp with the carrier already on
-decode-ramp: install layout
-	signoff sim benches/long.toml decode_ramp --corner tt --out build/signoff/decode_ramp_tt | tee build/decode_ramp_tt.log
+LONG_CORNERS := tt,ss_cold,ff_hot
+
+# outside CI: the long runs at the three corners, each a target
+#   decode-ramp: decode after a 1 ms supply ramp with the carrier already on
+#   ramp-idle:   rest of amp after a 1 ms supply ramp without carrier
+#   idle-long:   1 ms of idle after power-up, then the carrier and the pattern
+decode-ramp ramp-idle idle-long: install layout
+	@bench=$(subst -,_,$@); \
+	signoff sim benches/long.toml $$bench --corner $(LONG_CORNERS) -j 3 --out build/signoff/$$bench > build/$$bench.log 2>&1; \
+	status=$$?; cat build/$$bench.log; exit $$status
 
 # outside CI: gft and operating point at default gmin and at 1e-15, cold and hot,
 # then the main loop with the restore active at every corner
