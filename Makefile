@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install demo test pytest signoff decode-ramp gmin history-stimulus
+.PHONY: install demo test pytest signoff decode-ramp gmin stimulus
 
 install: $(VENV)/installed
 
@@ -43,6 +43,6 @@ gmin: install
 		signoff sim benches/$$config.toml gft --corner $$corner --out build/signoff/$${config}_$$corner || true; \
 	done; done 2>&1 | tee build/gmin.log
 
-# retype the history bench's stimulus after editing benches/stimulus.py
-history-stimulus:
-	python3 benches/stimulus.py benches/history_stimulus.spice
+# retype the bit stimuli of history and modulated_run after editing benches/stimulus.py
+stimulus:
+	python3 benches/stimulus.py benches
