@@ -54,6 +54,9 @@ xstart_copy start_drain start_gate start_source vdd sky130_fd_pr__pfet_01v8 w=0.
 * The pair's gate is held at vss for the operating point and released at t = 0. On a ramp it is 0 there anyway.
 .ic v(xref.gate_n)=0
 
+* Gear integration, because trapezoidal ringing after the start-up edge leaves the probe currents alternating by 10%.
+.options method=gear
+
 .control
 save v(vdd) v(ready) i(vprobe_ota) i(vprobe_start)
 
