@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch history-stimulus
+.PHONY: install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus
 
 install: $(VENV)/installed
 
@@ -90,6 +90,6 @@ threshold-300-schematic: install layout
 decode-mismatch: install layout
 	signoff sim benches/mismatch.toml decode --samples 30 -j 4 --out build/signoff/decode_mismatch | tee build/decode_mismatch.log
 
-# retype the history bench's stimulus after editing benches/stimulus.py
-history-stimulus:
-	python3 benches/stimulus.py benches/history_stimulus.spice
+# retype the bit stimuli of history and modulated_run after editing benches/stimulus.py
+stimulus:
+	python3 benches/stimulus.py benches
