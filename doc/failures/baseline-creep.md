@@ -1,13 +1,43 @@
-# amp crept upward while receiving
+# amp crept upward under the carrier
 
 ## Symptom
 
-Before bb_restore, `amp` less `vcm` in `decode` was 2.2 mV before the pattern and 40.7 mV after it at tt, and 14.7 mV and 112.3 mV at ff_hot (`signoff sim signoff/prowl_wake.toml decode`, schematic). Both levels of `amp` moved up together, so the margin shrank to 124 mV at tt and 71 mV at ff_hot. The charge on `sum` (`amp` + 10 `det` - 11 `sum`) rose by about 0.25 mV/us from the moment the settle switch opened.
+Before bb_restore, `amp` less `vcm` in `decode` was 2.2 mV before the pattern and 40.7 mV after it at tt, and 14.7 mV and 112.3 mV at ff_hot (`signoff sim signoff/prowl_wake.toml decode`, schematic, ngspice's default tolerances). Both levels of `amp` moved up together, so the margin shrank to 124 mV at tt and 71 mV at ff_hot. The charge on `sum` (`amp` + 10 `det` - 11 `sum`, in units of Cf) rose by about 0.25 mV/us from the moment the settle switch opened. With bb_restore in place, the same creep still acted whenever the restore was parked, that is during every modulated bit, and it made a long modulated run fail at 5 % index (see the note on the sixteen-bit modulated run).
 
 ## Cause
 
-Not found. The pseudo-resistor and the settle switch carry under 1e-18 A on average. With `vcm` and `vth` replaced by ideal buffers of the same bias_ref taps, in a scratch copy of the tt run, the creep stopped, and buffering either one alone removed about two thirds of it. A 5 pF decoupling capacitor on `vcm` in place of 1 pF made it worse.
+Numerical. ngspice ends the Newton iteration of a time point once every node voltage moves by less than reltol times its value plus vntol (1e-3 and 1e-6 V by default). Under the 13.56 MHz ripple the charge that this leaves at `sum` does not average out, so the stage gains charge at a steady rate whatever the time step.
+
+The convergence study ran the 5 % case of `modulated_run` at ff_hot (thr = 00) from a scratch copy, with the restore parked from 94 us, and took the rise of `amp` less `vcm` and of the stage's charge from 100 to 200 us, each averaged over 1 us (schematic). Times are wall-clock seconds for 205 us on a shared machine.
+
+| Method | reltol | vntol (V) | Step | Rise of `amp` - `vcm` | Rise of charge | Time |
+|---|---|---|---|---|---|---|
+| trapezoidal | 1e-3 | 1e-6 | 2 ns | 46.3 mV | 50.9 mV | 137 s |
+| trapezoidal | 1e-3 | 1e-6 | 1 ns | 38.2 mV | 40.6 mV | 276 s |
+| trapezoidal | 1e-4 | 1e-6 | 2 ns | 17.3 mV | 19.3 mV | 170 s |
+| trapezoidal | 1e-5 | 1e-6 | 2 ns | -0.6 mV | 1.2 mV | 354 s |
+| Gear | 1e-3 | 1e-6 | 2 ns | 35.3 mV | 37.3 mV | 153 s |
+| Gear | 1e-4 | 1e-6 | 2 ns | 8.5 mV | 10.5 mV | 170 s |
+| Gear | 1e-4 | 1e-6 | 1 ns | 10.3 mV | 12.3 mV | 338 s |
+| Gear | 1e-5 | 1e-6 | 2 ns | -1.2 mV | 0.7 mV | 480 s |
+| Gear | 1e-5 | 1e-6 | 1 ns | -0.9 mV | 0.9 mV | 453 s |
+| Gear | 1e-6 | 1e-6 | 2 ns | -1.3 mV | 0.4 mV | 784 s |
+| trapezoidal | 1e-3 | 1e-8 | 2 ns | 0.3 mV | 2.6 mV | 183 s |
+| Gear | 1e-3 | 1e-8 | 2 ns | 6.5 mV | 8.7 mV | 183 s |
+| trapezoidal | 1e-3 | 1e-10 | 2 ns | -2.8 mV | -0.75 mV | 180 s |
+| trapezoidal | 1e-3 | 1e-10 | 1 ns | -2.7 mV | -0.87 mV | 394 s |
+| Gear | 1e-3 | 1e-10 | 2 ns | -2.9 mV | -0.73 mV | 199 s |
+| Gear | 1e-3 | 1e-10 | 1 ns | -2.4 mV | -0.42 mV | 358 s |
+| Gear | 1e-4 | 1e-10 | 2 ns | -2.7 mV | -0.69 mV | 216 s |
+| trapezoidal | 1e-3 | 1e-12 | 2 ns | -2.8 mV | -0.77 mV | 197 s |
+| Gear | 1e-3 | 1e-12 | 2 ns | -2.8 mV | -0.74 mV | 187 s |
+
+Halving the step leaves the creep where it was, and tightening either tolerance removes it. From vntol = 1e-10 V on, the result no longer moves with the method, reltol, vntol or the step, and tightening reltol alone approaches it from above. abstol has no effect (1e-15 A gave the same figures to 0.1 mV).
+
+Gear integration is no cure by itself, and at a 2 ns step it damps the coil: `decode` at tt read 286 mVpk at `rf_in` with Gear against 296 mVpk with trapezoidal integration.
 
 ## Fix
 
-bb_restore holds the unmodulated level at `vcm` while the carrier is present, which removes the creep: the end baseline in `decode` is now 4.1 mV at tt. The mechanism itself is still unexplained, and it still acts while bb_restore is parked, which happens only without carrier.
+The configuration's `[spice]` options set `vntol=1e-10` for every bench, and trapezoidal integration stays. The start-up bench keeps its own Gear line, for the reason given in the note on its ringing probe currents.
+
+Earlier scratch runs, in which ideal buffers on `vcm` and `vth` seemed to stop the creep, were made at the default tolerances and do not bear on this.
