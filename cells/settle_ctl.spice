@@ -47,10 +47,10 @@ Xcarrier_n carrier carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 * The comparator reads a carrier while its bias is still coming up, which lasts past ready,
 * so field also waits for a hold that only runs on bias current.
 Xfield_nand_p1 field_b stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xfield_nand_p2 field_b hold_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfield_nand_p2 field_b hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfield_nand_p3 field_b ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfield_nand_n1 field_b stage2 field_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfield_nand_n2 field_mid hold_sense field_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfield_nand_n2 field_mid hold_ramp field_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfield_nand_n3 field_mid2 ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer field
@@ -107,10 +107,10 @@ Xallow_inv_n allow allow_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 
 * run the power-up hold while ready and allowed, and keep it done until ready falls
 Xrun_p1 run_b ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrun_p2 run_up hold_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrun_p2 run_up hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrun_p3 run_b allow run_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrun_n1 run_b ready run_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrun_n2 run_down hold_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrun_n2 run_down hold_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun_n3 run_down allow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun_inv_p run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrun_inv_n run run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,28 +123,24 @@ Xpbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 * Logic gates and switches use 0.5 um channels, because minimum-length devices leak up to
 * about 50 nA per gate at ff and 85 C.
 
-* reset the hold ramp until the hold may run
-Xhold_reset hold_ramp run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clear the hold ramp until the hold may run
+Xhold_clear hold_ramp run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* discharge it at 62.5 nA while the hold runs
-* Two double-width devices in series give one unit's current with half its mismatch.
-Xhold_enable hold_ramp run hold_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_sink_top hold_sink ibias hold_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xhold_sink_bottom hold_sink_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* charge it at 31 nA while the hold runs
+* The ramp rises from vss, so an uncharged capacitor reads as a hold not yet done whatever the
+* logic does at a low supply, where ready can rise before the logic works (0.4 V at ff_hot on a
+* 1 ms ramp). The gates that read it switch near half the supply, and the ramp keeps rising to vdd.
+Xhold_source hold_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_enable hold_ramp run_b hold_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set the hold, about 0.36 pF
-* The ramp falls from vdd to one nmos threshold, so the high MIM corner offsets the
-* low supply at ss_cold and the low corner offsets the high supply at ff_hot.
 Xhold_cap hold_ramp vss sky130_fd_pr__cap_mim_m3_1 w=13.32 l=13.32
 
-* sense the end of the ramp
-Xhold_load hold_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_trip hold_sense hold_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* latch the sense node for one clean edge
-Xhold_keep hold_sense hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_inv_p hold_on hold_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_inv_n hold_on hold_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* buffer the end of the hold for settle, long first stage against crossover current
+Xhold_done_b_p hold_done_b hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_done_b_n hold_done_b hold_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_done_p hold_done hold_done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhold_done_n hold_done hold_done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset the one-shot ramp while no carrier is seen
 Xshot_reset shot_ramp carrier vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,12 +165,12 @@ Xshot_inv_p shot_on shot_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0
 Xshot_inv_n shot_on shot_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drive settle during the hold, or while the carrier is seen and the one-shot runs
-* At DC the hold ramp sits at vss and, without carrier, the one-shot ramp at vdd,
+* At DC the hold ramp sits at vdd and, without carrier, the one-shot ramp at vdd,
 * so settle is low in the operating point.
-Xsettle_p_hold settle hold_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsettle_p_hold settle hold_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsettle_p_carrier settle_up carrier_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsettle_p_shot settle shot_sense settle_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsettle_n_hold settle hold_sense settle_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsettle_n_hold settle hold_done settle_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsettle_n_carrier settle_down carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsettle_n_shot settle_down shot_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -266,10 +262,9 @@ cw_field_mid field_mid vss 1f
 cw_pbias pbias vss 2f
 cw_pbias_mid pbias_mid vss 1f
 cw_hold_ramp hold_ramp vss 2f
-cw_hold_sink hold_sink vss 1f
-cw_hold_sink_mid hold_sink_mid vss 1f
-cw_hold_sense hold_sense vss 2f
-cw_hold_on hold_on vss 1f
+cw_hold_feed hold_feed vss 1f
+cw_hold_done_b hold_done_b vss 1f
+cw_hold_done hold_done vss 1f
 cw_shot_ramp shot_ramp vss 2f
 cw_shot_sink shot_sink vss 1f
 cw_shot_sink_mid shot_sink_mid vss 1f
