@@ -10,6 +10,6 @@ The comparator's second stage sinks 31 nA mirrored from `ibias`, and its pull-up
 
 ## Fix
 
-`field` is now gated with `ready` and with the end of a power-up hold, which is a ramp discharged by a mirror of `ibias`, so it cannot end before the bias current flows. The hold starts only once `ready` is high and `det` has come within about 10 mV of `idle`, so the comparator's inputs are also near their rest. The one-shot and the hysteresis now follow the comparator's own decision, and only `field` waits for the hold.
+`field` is now gated with `ready` and with the end of a power-up hold, a capacitor charged by a mirror of `ibias`, so the hold cannot end before the bias current flows. Without a carrier the hold starts only once `det` has come within about 10 mV of `idle` and the supply has stopped rising, and with a carrier it starts at once, so the comparator's bias and inputs are near their rest in either case. The one-shot and the hysteresis now follow the comparator's own decision, and only `field` waits for the hold.
 
 `decode` prints `field_early_us`, the time that `field` is above half the supply before the carrier starts at 25 us, and the row `field_power_up` holds it to 0 at every corner. With the fix it reads 0 at tt, ss_cold and ff_hot (scratch copies of `signoff sim signoff/prowl_wake.toml decode --corner C` with the internal nodes written out, schematic). During the 1 us ramp itself, below about 0.9 V of supply, `field` follows the supply by capacitive division at about 55 % of it, which no reader at that supply can resolve; it stays below half the final supply at every corner.

@@ -1,0 +1,19 @@
+# settle let go while a slow supply ramp was still rising
+
+## Symptom
+
+In a scratch run of the receiver with a 1 ms supply ramp and no carrier (plain deck through `signoff sim`, tt, schematic), a first cut of the power-up hold, which waited for `ready` and for `det` to come within 10 mV of `idle`, released settle at about 715 us, with the supply at 1.29 V and `vcm` at about 0.55 V. `amp` then rose to 0.79 V as the ramp went on, and stayed 149 mV above `vcm` at 1.2 ms.
+
+## Cause
+
+During a slow ramp `det` tracks `idle` closely, so the rest comparator is satisfied long before the supply has stopped. The string that makes `vcm` needs about 1.5 V of supply before `vcm` reaches its value, and even above 1.62 V `vcm` moves by about 9 mV/V and `det` by about 25 mV/V (operating points of bias_ref and env_det over the supply, scratch, tt). Once released, the stage turns these into 11 times the movement of `vcm` less 10 times that of `det` at `amp`, and with no carrier the restore is parked and cannot take it out.
+
+## Fix
+
+settle_ctl senses a rising supply. The supply's slew through 1.5 pF flows into a diode-connected nmos, whose mirror, four times as wide, must stay below an eighth of 31 nA before `steady` is asserted. A 1 ms ramp gives about 2.4 nA into the diode. Without a carrier, the power-up hold runs only while `ready`, `det` at rest and `steady` all hold. The same scratch run with the fix released settle at about 1055 us and left `amp` 0.9 mV below `vcm` at 1.2 ms. The `ramp_idle` long run (`make ramp-idle`) records this at every corner.
+
+## Open case
+
+With a carrier present the hold does not wait for `steady`. After a fast ramp the diode recovers only as 1/t, so `steady` comes 75 us (tt) to 110 us (ss_cold) after power-up, too late for a pattern that follows a carrier at 25 us. A cut that cleared the diode until `ready` recovered at once, but then missed a slow ramp for about 200 us after `ready`, because the cleared node has to follow the ramp up to the diode's threshold, and in `ramp_idle` at tt it released settle at 714 us (scratch, schematic).
+
+The cost shows in `decode_ramp` at ss_cold, with the carrier on through the 1 ms ramp (`make decode-ramp`, scratch copy with the internal nodes written out, schematic). settle lets go at 710 us with the supply at 1.15 V and `vcm` at 0.27 V. As `vcm` rises, `amp` rises 11 times as fast, faster than the restore can pull it back, and it crosses `vth` at 790 us, which parks the restore. The watchdog restarts the one-shot at 1041 us, settle lets go again at 1062 us, and the pattern from 1075 us decodes with no error and a margin of 139 mV. The stage is therefore right only 13 us before the pattern, and `rx_data` reads modulated bits for 250 us during the ramp. This is listed in `signoff/pending` as `settle_ramp_carrier`.
