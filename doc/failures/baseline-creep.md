@@ -40,4 +40,16 @@ Gear integration is no cure by itself, and at a 2 ns step it damps the coil: `de
 
 The configuration's `[spice]` options set `vntol=1e-10` for every bench, and trapezoidal integration stays. The start-up bench keeps its own Gear line, for the reason given in the note on its ringing probe currents.
 
+`decode` still decodes at every corner with it (`signoff sim signoff/prowl_wake.toml decode`, schematic), and a decode run takes 1.3 times as long as at the default tolerance (163 s at tt before, on a lightly loaded machine):
+
+| Corner | Bit errors | Smallest margin | `amp` - `vcm` before the pattern, at the end | Run time |
+|---|---|---|---|---|
+| tt | 0 | 140.0 mV | 0.1, 2.8 mV | 218 s |
+| ss_cold | 0 | 136.1 mV | 0.0, 14.4 mV | 226 s |
+| ff_hot | 0 | 146.2 mV | -1.1, 0.4 mV | 273 s |
+
+A scratch copy of the same run with `amp`, `vcm`, `vth`, `rx_data`, `field` and `vdd` written out shows both levels of `amp` steady through the pattern at every corner. The sixteen-bit modulated run, where the restore stays parked longest, is shown fixed at every corner in the note on that run, which also lists what still reaches `sum`.
+
+The detector was affected too, because its hold capacitor floats between carrier peaks. With the tighter tolerance its step gain at 300 and 245 mVpk is 0.768 and 0.752 at tt, 0.768 and 0.752 at ss_cold, and 0.756 and 0.738 at ff_hot, against 0.791 and 0.772, 0.763 and 0.767, and 0.771 and 0.754 at the default tolerance (`detector`, schematic, the default from a scratch copy). It still meets its budget of 0.72.
+
 Earlier scratch runs, in which ideal buffers on `vcm` and `vth` seemed to stop the creep, were made at the default tolerances and do not bear on this.
