@@ -21,7 +21,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - The carrier's arrival drives ``amp`` into the rail, and a pseudo-resistor alone leaves about 0.5 V of it 50 us later at ss_cold.
      - serious
      - settle_ctl closes a switch across Cf from power-up until ``ready`` plus a hold, and for 10 to 20 us after the carrier arrives; ``field`` is an output.
-     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner; ``history`` opens the switch a whole step away from rest and must still decode. The 1 ms idle run and the model's idle-length sweep are not built yet (listed in ``signoff/pending``).
+     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner; ``history`` opens the switch a whole step away from rest and must still decode. ``make idle-long`` runs 1 ms of idle before the carrier at the three corners, outside CI. The model's idle-length sweep comes with the model (listed in ``signoff/pending``).
    * - 3
      - The reconstruction of H from H-infinity, T and Tn is an identity, so it passes a reversed injection (T of 0.497 at 180 degrees, error 6e-15 dB).
      - serious
@@ -51,7 +51,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - The mismatch budget was the whole 2 mV limit on mean +- 3 sigma of 30 samples, whose sigma can read 1.21 times high, so a design that just meets it fails about half the time.
      - moderate
      - Budget 3 sigma at most 1.2 mV and mean at most 0.3 mV at ``det``; the trim's mid code adds exactly nothing (sign and magnitude, no current at magnitude 0).
-     - ``threshold`` prints its error per sample. The 300-sample make target comes with the drawn core.
+     - ``threshold`` prints its error per sample, and the row ``threshold_mismatch`` holds 30 samples on the extracted core. ``make threshold-300`` runs 300, outside CI.
    * - 9
      - A detector conversion gain of 0.8 is at the native follower's ceiling (0.72 to 0.74 below L = 0.6 um).
      - moderate
@@ -100,8 +100,8 @@ bb_restore was added after the first cut, when the history testbench showed that
    * - R4
      - A fast partial drop of the carrier with ``field`` still high lifts ``amp`` above ``vth``; ``rx_data`` then stays low, so the restore stays parked and the receiver reads 0 until the carrier is lost or returns.
      - moderate
-     - None yet. A watchdog that re-enables the restore after more than about twelve modulated bits would cure it.
-     - Not built; listed in ``signoff/pending`` as ``restore_lockup``.
+     - A watchdog in settle_ctl restarts the settle one-shot once ``rx_data`` has read modulated for longer than the longest legal run (case 14 below).
+     - Row ``lockup_recovery`` at every corner.
 
 Second review of the plan
 -------------------------
@@ -131,10 +131,65 @@ A second reading of the plan found four more cases. Each is entered here as it h
      - Supply movement after settling moves ``amp`` by 11 times the movement of ``vcm`` less 10 times that of ``det``, but ``vth`` by only about that of ``vcm``; a 1 ms supply ramp with the carrier on opens the switch with 0.5 V of ramp still to come.
      - serious
      - bb_restore removes the offset while the carrier is present. settle_ctl still releases at a fixed hold after ``ready``.
-     - ``make decode-ramp`` decodes after a 1 ms ramp with the carrier already on, outside CI: no bit error at tt, ``amp`` 3.0 mV from ``vcm`` before the pattern, margin 149 mV; not run at the other corners. Holding settle until the supply, ``vcm`` and ``det`` are stable is listed as ``settle_until_stable``.
+     - ``make decode-ramp`` decodes after a 1 ms ramp with the carrier already on, at the three corners, outside CI. Without a carrier, settle is held until ``det`` rests and the supply is steady (case 13 below, ``make ramp-idle``). With the carrier on through the ramp the hold does not wait for the supply, which is listed as ``settle_ramp_carrier``.
    * - S4
      - The correlator stays armed through a loss of field; twelve 0s read during a carrier gap and four 1s after it match a pattern of twelve 0s and four 1s, and a stopped ``clk`` joins bits from before and after the gap.
      - serious
      - The correlator must clear its shift register and arming count asynchronously while ``field`` is low, and release them through a synchroniser.
      - The correlator is not built; the rule and a carrier gap in its logic testbench are listed in ``signoff/pending`` as ``wake_corr_field_loss``.
 
+
+Review of the first whole receiver
+----------------------------------
+
+The receiver as first built, with bb_restore, was reviewed by reading every cell and by simulation: decode at the three corners with the internal nodes written out, small-signal runs of the stage with the restore active, and long modulated runs through the coil at 5 % index. Each case below was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - ``field`` pulses at power-up with no carrier, from 2.99 to 3.58 us at tt and from 2.15 to 2.80 us at ff_hot, because ``ready`` rises before settle_ctl's bias current arrives and its comparator reads a carrier until then.
+     - serious
+     - ``field`` is gated with ``ready`` and with the end of a power-up hold whose ramp runs on settle_ctl's own bias current.
+     - Row ``field_power_up``: decode's ``field_early_us`` at most 0 at every corner.
+   * - 13
+     - The settle switch opens while ``det`` is still rising after power-up, so ``amp`` rails until the carrier's one-shot; a 1 ms supply ramp opens it with the ramp still to come.
+     - moderate
+     - The power-up hold starts only once ``ready`` is high, ``det`` is within about 10 mV of ``idle`` and no supply ramp is sensed, or once a carrier is seen.
+     - Row ``baseline_idle``: decode's ``baseline_idle_mv`` within +-40 mV at every corner. ``make decode-ramp``, ``make ramp-idle`` and ``make idle-long`` at the three corners, outside CI. The case of a carrier present through a slow ramp is open (``settle_ramp_carrier``).
+   * - 14
+     - A fast partial drop of the carrier with ``field`` high leaves ``amp`` above ``vth`` and the restore parked for good: 8 bit errors at tt.
+     - serious
+     - A watchdog in settle_ctl counts while ``field`` is high and ``rx_data`` reads a modulated bit, and restarts the settle one-shot after about 200 us, which is longer than the longest legal run of 16 modulated bits (151 us) at every corner.
+     - Row ``lockup_recovery``: the drop from 400 to 300 mVpk within 1 us, then the pattern 300 us later, at every corner. Rows ``modulated_run_5pct`` and ``modulated_run_10pct`` hold a legal run of 16 modulated bits.
+   * - 15
+     - The restore closes a second loop from ``amp`` to ``sum`` whose stability was not shown.
+     - moderate
+     - The GFT extractor probes the restore loop at its own break, between its output and ``sum``, with the main loop closed and the restore enabled by the testbench's wiring. A larger restore pair, tried for the threshold budget, cost this margin and was dropped.
+     - Row ``restore_loop_stability``, at least 55 degrees at every corner, on the extracted core. The main loop with the restore active is probed by ``make gmin``.
+   * - 16
+     - ``amp`` creeps upward while the restore is parked through a run of modulated bits, so at 5 % index a steady carrier locks the receiver.
+     - serious
+     - The creep was made by the simulator. Every testbench runs with a Newton voltage tolerance of 1e-10 V, set once in the configuration.
+     - Rows ``modulated_run_5pct`` and ``modulated_run_10pct``: 16 modulated bits, then unmodulated bits, through the coil at every corner.
+   * - 17
+     - The planned model cannot reach the chain gain of the receiving state, where the restore makes the stage a high-pass near 10 to 20 kHz.
+     - serious
+     - The model must carry the restore from a block run, and ``model_agreement`` is judged in the receiving state.
+     - Comes with the model (listed in ``signoff/pending``).
+   * - 18
+     - The restore raises the supply's coupling into ``amp`` at 100 kHz from -11.5 dB to +2.9 dB.
+     - moderate
+     - Judged by a supply step during decoding.
+     - decode with a 50 mV supply step of 1 us edges in the middle of the pattern at every corner; see the README.
+   * - 19
+     - A decode run that stops early prints ``bit_errors = 0`` and ``margin_mv = 1000``.
+     - minor
+     - Every testbench that counts bits starts its error count at the number of bits sent and its margin below zero, and counts a bit only once its measures succeed.
+     - The decks themselves, shown with a run cut short.
