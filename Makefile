@@ -49,6 +49,7 @@ signoff: install
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 LONG_CORNERS := tt,ss_cold,ff_hot
+LONG_JOBS ?= 3
 
 # outside CI: the long runs at the three corners, each a target
 #   decode-ramp: decode after a 1 ms supply ramp with the carrier already on
@@ -56,7 +57,7 @@ LONG_CORNERS := tt,ss_cold,ff_hot
 #   idle-long:   1 ms of idle after power-up, then the carrier and the pattern
 decode-ramp ramp-idle idle-long: install layout
 	@bench=$(subst -,_,$@); \
-	signoff sim benches/long.toml $$bench --corner $(LONG_CORNERS) -j 3 --out build/signoff/$$bench > build/$$bench.log 2>&1; \
+	signoff sim benches/long.toml $$bench --corner $(LONG_CORNERS) -j $(LONG_JOBS) --out build/signoff/$$bench > build/$$bench.log 2>&1; \
 	status=$$?; cat build/$$bench.log; exit $$status
 
 # outside CI: gft and operating point at default gmin and at 1e-15, cold and hot,
