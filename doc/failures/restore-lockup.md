@@ -16,8 +16,8 @@ The `lockup` testbench repeats the drop within 1 us and sends the pattern 300 us
 
 | Corner | `amp` less `vcm` at 100 us | Watchdog count | Release after the drop | Bit errors | Margin |
 |---|---|---|---|---|---|
-| tt | 786 mV | 203.5 us | 219.0 us | 0 | 139.9 mV |
-| ss_cold | 767 mV | 225.3 us | 247.8 us | 0 | 135.5 mV |
-| ff_hot | 799 mV | 184.2 us | 198.2 us | 0 | 148.8 mV |
+| tt | 784 mV | 203.5 us | 218.9 us | 0 | 141.6 mV |
+| ss_cold | 771 mV | 225.4 us | 247.9 us | 0 | 135.9 mV |
+| ff_hot | 797 mV | 184.2 us | 198.1 us | 0 | 148.1 mV |
 
-The longest legal run, 16 modulated bits, lasts 151.0 us, so the count is 33.2 us (22 %) longer than it at ff_hot, the shortest corner.
+The longest legal run, 16 modulated bits, lasts 151.0 us, so the count is longer than it by 52.5 us at tt, 74.4 us at ss_cold and 33.2 us (22 %) at ff_hot, the shortest corner. The count is taken from the fall of `rx_data` to the rise of settle. It is longer while the supply is still low, because the charging pfets then run short of headroom (286 us in `decode_ramp` at ss_cold, where it counts during the ramp).
