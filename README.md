@@ -1,8 +1,8 @@
 # prowl-wake
 
-prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block, and a settle controller resets the AC-coupled stage at power-up and when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point.
+prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block. A settle controller holds the AC-coupled stage in reset at power-up until the detector and the supply are at rest, and again when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point. A watchdog in the settle controller resets the stage once more if `rx_data` reads modulated for longer than any legal run, which a fast step of the carrier can otherwise cause.
 
-The baseband loop is analysed with the General Feedback Theorem. The extractor in `prowl_wake/gft.py` reads three AC runs of the gft testbench and returns the ideal gain H-infinity, the loop gain T, the null loop gain Tn and the direct transmission H0, as defined in "The General Feedback Theorem: A Final Solution for Feedback Systems" (R. D. Middlebrook, IEEE Microwave Magazine, April 2006, section "The GFT for Two Injected Test Signals"). Its known-answer test is the inverting opamp example of "Null Double Injection and the General Feedback Theorem" (R. D. Middlebrook, design-oriented analysis course notes, chapter 11).
+The baseband loop is analysed with the General Feedback Theorem. The extractor in `prowl_wake/gft.py` reads three AC runs of the gft testbench and returns the ideal gain H-infinity, the loop gain T, the null loop gain Tn and the direct transmission H0, as defined in "The General Feedback Theorem: A Final Solution for Feedback Systems" (R. D. Middlebrook, IEEE Microwave Magazine, April 2006, section "The GFT for Two Injected Test Signals"). Its known-answer test is the inverting opamp example of "Null Double Injection and the General Feedback Theorem" (R. D. Middlebrook, design-oriented analysis course notes, chapter 11). The same extractor probes the second loop that the restore closes, at the restore's own output.
 
 ```
  coil (L, C, R, Q = 20, testbench)
@@ -11,39 +11,124 @@ The baseband loop is analysed with the General Feedback Theorem. The extractor i
                   |  idle      |       ^ settle   ^ sum      |      ^ vth = vcm + Voff
                   |            |       |          +- bb_restore <-- rx_data, field, settle
                   +------------+--> settle_ctl --settle, field      trim_os[3:0], hys[1:0]
-                                       ^ ready
+                                       ^ ready, rx_data
                   bias_ref (beta multiplier, start-up): ibias_*, vcm, vth (thr[1:0]), ready
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated by `signoff`. The last column names the run, with C standing for the corner of the column.
+rx_core, the OTA and the slicer, is drawn. Every figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The figures in the three corner columns come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 509a88c, with the exceptions named in the last column.
 
-| Row or figure | Limit | tt | ss_cold | ff_hot | Run (schematic) |
+| Row or figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| decode: bit errors, 16-bit pattern at 300 mVpk and 10 % | 0 | 0 | 0 | 0 | `signoff sim signoff/prowl_wake.toml decode --corner C` |
-| decode: smallest level-to-trip margin | | 148 mV | 160 mV | 155 mV | same |
-| decode: `amp` less `vcm` before the pattern and at the end | | 4.1, 4.0 mV | -2.3, 3.9 mV | 5.9, -0.4 mV | same |
-| decode: chain delay | | 1.59 us | 1.65 us | 1.47 us | same |
-| Detector step gain at 300 mVpk, 245 mVpk (step at `det` over the coil's step) | 0.72 (budget) | 0.786, 0.773 | 0.766, 0.766 | 0.771, 0.754 | `signoff sim signoff/prowl_wake.toml detector --corner C` |
-| Detector step at `det`, 300 mVpk and 10 % | 39 mV (budget) | 42.4 mV | 41.3 mV | 41.5 mV | same |
-| Detector rise above its idle replica over the coil amplitude, 300 mVpk | | 0.631 | 0.645 | 0.607 | same |
-| Supply current, idle and receiving (from the transient) | 30 uA at tt | 9.1, 9.6 uA | 6.9, 7.6 uA | 12.4, 12.5 uA | same |
-| Start-up time, worst of 1 us ramp, 1 ms ramp and zero-current start | 20 us | 6.3 us | 7.3 us | 5.9 us | `signoff sim signoff/prowl_wake.toml startup --corner C` |
-| Start-up branch current after lock | | 2e-9 nA | 0 | 6e-7 nA | same |
-| GFT phase margin of T | 55 deg | 88.8 deg | 89.6 deg | 86.8 deg | `signoff sim signoff/prowl_wake.toml gft --corner C` |
-| Unity crossing of T | | 286 kHz | 233 kHz | 346 kHz | same |
-| Reconstruction error of H | 0.1 dB | 1.5e-9 dB | 1.1e-8 dB | 2.4e-6 dB | same |
-| `amp` less `vcm` at the operating point | | 0.05 mV | -0.11 mV | 0.11 mV | same |
-| Threshold error at `det`, mismatch before trim, mean and sigma of 30 samples | 2 mV at 3 sigma, on the extracted core | 0.25, 0.42 mV | | | `signoff sim signoff/prowl_wake.toml threshold --samples 30` (tt) |
-| Hysteresis at `amp`, hys = 10, mean of 30 samples | | 86.9 mV | | | same |
-| history: bit errors after a whole-step baseline error, a long modulated run and a balanced stream | 0 | 0 | 0 | 0 | `signoff sim signoff/prowl_wake.toml history --corner C` |
-| drift: bit errors after the carrier falls and rises by 100 mVpk over 20 ms | 0 | 0 | 0 | 0 | `signoff sim signoff/prowl_wake.toml drift --corner C` |
-| decode after a 1 ms supply ramp with the carrier already on: bit errors, margin (outside CI) | 0 | 0, 149 mV | not run | not run | `make decode-ramp` |
+| decode: bit errors, 16-bit pattern at 300 mVpk and 10 % | 0 | 0 | 0 | 0 | decode |
+| decode: smallest level-to-trip margin |  | 128 mV | 126 mV | 150 mV | decode |
+| decode: `field` high before the carrier (`field_power_up`) | 0 us | 0.0 us | 0.0 us | 0.0 us | decode |
+| decode: `amp` less `vcm` at 24 us (`baseline_idle`) | +-40 mV | 0.3 mV | -1.7 mV | 0.2 mV | decode |
+| decode: `amp` less `vcm` before the pattern and at the end |  | 0.3, 17.9 mV | -2.8, 24.7 mV | 0.2, 2.2 mV | decode |
+| decode: chain delay |  | 1.78 us | 1.81 us | 1.65 us | decode |
+| Supply current, idle and receiving (`supply_current`) | 30 uA at tt | 9.6, 9.9 uA | 7.2, 7.8 uA | 12.9, 13.0 uA | decode |
+| Detector step gain at 300 and 245 mVpk (`detector_gain`) | 0.72 | 0.768, 0.752 | 0.768, 0.752 | 0.756, 0.738 | detector |
+| Start-up time, worst of 1 us ramp, 1 ms ramp and zero-current start | 20 us | 6.3 us | 7.3 us | 5.9 us | startup |
+| GFT phase margin of T (`loop_stability`, `pm_extracted`) | 55 deg | 87.1 deg | 87.9 deg | 85.0 deg | gft |
+| Unity crossing of T |  | 261 kHz | 215 kHz | 309 kHz | gft |
+| Reconstruction error of H (`gft_reconstruction`) | 0.1 dB | 1.0e-09 dB | 9.5e-10 dB | 2.9e-06 dB | gft |
+| `amp` less `vcm` at the operating point |  | 0.05 mV | -0.09 mV | 0.12 mV | gft |
+| Restore loop margin (`restore_loop_stability`) | 55 deg | 65.4 deg at 14.3 kHz | 70.2 deg at 9.7 kHz | 60.2 deg at 20.3 kHz | gft_restore |
+| history: bit errors, margin (`baseline_recovery`) | 0 | 0, 107 mV | 0, 50 mV | 0, 114 mV | history |
+| drift: bit errors, margin (`carrier_drift`) | 0 | 0, 124 mV | 0, 127 mV | 0, 116 mV | drift |
+| lockup: bit errors, margin (`lockup_recovery`) | 0 | 0, 128 mV | 0, 136 mV | 0, 148 mV | lockup; tt from `signoff sim signoff/prowl_wake.toml lockup --corner tt` on commit 698b0f9 (before the last change to the power-up hold), ss_cold and ff_hot from the power-up work's runs (schematic rx_core, default vntol) |
+| lockup: watchdog count, against 151 us for 16 modulated bits | | 203.5 us | 225.4 us | 184.2 us | the same |
+| 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 36 mV | 0, 42 mV | 0, 51 mV | modulated_run; tt from the same run as lockup, ss_cold and ff_hot from the tolerance study's runs (schematic rx_core, vntol 1e-10) |
+| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 132 mV | 0, 154 mV | the same |
+| Threshold error at `det`, 30 samples at tt: mean, sigma (`threshold_mismatch`) | 2 mV at 3 sigma | -0.165, 0.357 mV (30 samples) | | | threshold |
 
-The threshold row is judged by signoff on the extracted core, which is not drawn yet, so the schematic figures above are not its verdict. history, drift and the detector's step gain are the project's own rows; the first two were added after the second review of the plan. All runs were made from the netlists committed with this file, and `signoff run` in CI repeats each of them at every corner.
+The results of 16 modulated bits and of the lockup at ss_cold and ff_hot, and of `make idle-long` below, were not taken from the CI run, because that run had not finished them when these results were written. The CI run itself repeats every row at every corner.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints at the end of every run.
+
+## The drawn core
+
+rx_core is drawn by `layout/rx_core.tcl` in Magic from the kit's device generators, and `make layout` writes `build/layout/rx_core.gds`. The OTA's input pair and the slicer's main and hysteresis pairs are common-centroid over two rows, with cross-coupled units and dummies at the ends. The current mirrors are interdigitated. The hysteresis string is drawn from `res_high_po_0p35` bars, and the output capacitor is the kit's MIM. Every port is labelled on metal3 at the top of its trunk on the left edge. `make layout-png` draws `doc/rx_core_layout.png` from the GDS.
+
+![rx_core layout](doc/rx_core_layout.png)
+
+`signoff run signoff/rx_core.toml` checks the core alone: DRC clean in KLayout and in Magic, LVS matched (96 devices, 15 ports), 21,593 um2 with 1,031 fF of extracted wiring. Its own row `core_hysteresis` holds the slicer's hysteresis at `hys` = `10`, with the OTA as a follower, to 60 to 100 mV: 85.6, 77.4 and 94.0 mV at tt, ss_cold and ff_hot. The planted fault `pair_drains_crossed` crosses the drains of one row of the OTA's input pair, and LVS catches it.
+
+The extracted core carries 37 fF of wiring on `amp`, 52 fF on the slicer's mirror and 40 fF on its first stage, against 2 to 4 fF in the schematic estimates, so the loop's crossing and the decode margin are a little lower than on the schematic. `signoff sim ... --schematic` simulates rx_core's schematic instead.
+
+| Figure, tt | Schematic | Extracted | Run |
+|---|---|---|---|
+| GFT phase margin of T and its crossing | 88.9 deg at 292 kHz | 87.1 deg at 261 kHz | `signoff sim signoff/prowl_wake.toml gft --corner tt`, with and without `--schematic` |
+| Threshold error at `det`, 30 samples: mean, sigma | 0.014, 0.391 mV | -0.165 mV, 0.357 mV | `signoff sim signoff/prowl_wake.toml threshold --samples 30`, with and without `--schematic` |
+| Hysteresis at `amp` in the threshold testbench, mean | 93.9 mV (30 samples) | 104.1 mV (300 samples) | the same, and `make threshold-300` |
+
+## Mismatch
+
+The threshold error is the midpoint of the slicer's two trip points, referred to `det` through the stage's gain, less its design value Voff/10. Its budget is 3 sigma at most 1.2 mV and a mean within 0.3 mV, so that the 2 mV limit holds on 30 samples. Three parts of about equal size set it, each about 2 to 2.6 mV sigma at `amp` on the schematic: the slicer's pairs, the string current that makes Voff, and the restore's offset, which sets the rest of `amp`.
+
+| Run | Samples | Mean | Sigma | 3 sigma |
+|---|---|---|---|---|
+| `make threshold-300`, extracted core | 300 | -0.219 mV | 0.389 mV | 1.17 mV |
+| Row `threshold_mismatch` in the CI run above, extracted core | 30 | -0.165 mV | 0.357 mV | 1.07 mV |
+| Scratch copy of `threshold`, schematic | 100 | -0.049 mV | 0.412 mV | 1.24 mV |
+
+The row's figure is the worst of the mean less and plus 3 sigma, against the limit of 2 mV. The extracted core meets the budget on 300 samples.
+
+The schematic lies at the budget rather than inside it. Enlarging the slicer's two pairs to 32 um2 a side brought its part from 2.3 to 1.9 mV. The string's part comes from the difference of two mirrored currents in bias_ref, and four times the area of those mirrors brought it from 2.4 to 1.8 mV but slowed the start-up to 18 us at ss_cold, against the 20 us limit, so bias_ref was left as it was. The restore's part comes mostly from its mirror, whose gate capacitance also sets the restore loop's margin (see the failure note "A larger restore pair cost the restore loop its margin"). These trials were scratch runs of 30 to 100 samples at tt, on the schematic.
+
+`make decode-mismatch` (decode at tt over 30 mismatch samples) exists but was not run for these results. It takes 30 decode runs of 4 to 8 minutes each, which did not fit beside the corner runs, so the smallest margin over mismatch is not known yet.
+
+## Corners and crossings
+
+CI runs the three corners of the specification. `make crossings` also runs each block's shortest testbench, and decode, at the crossings that the ranges allow, outside CI: slow transistors at 85 C (ss_hot, 1.62 V), fast transistors at 85 C and 1.62 V (ff_hot_low), and passives against transistors (ss_cold_rc_low with resistors and capacitors low, ff_hot_rc_high with them high).
+
+The first table comes from `make crossings` on the netlists of these results (extracted rx_core). Its decode runs, and the restore loop at three of the corners, were stopped for time on a busy machine and gave no figure, so decode at the crossings is shown from an earlier run of `make crossings` (second table), on the netlists of commit 616611c: the schematic of rx_core with its estimated wire loads, the first power-up logic of settle_ctl without the watchdog, a restore pair of w=12 nf=3 l=6 with a mirror of l=2, and ngspice's default vntol.
+
+| Figure | ss_hot | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|
+| Start-up time, worst of the three starts | 7.0 us | 7.0 us | 7.1 us | 5.7 us |
+| GFT phase margin of T, crossing | 85.6 deg, 228 kHz | 83.3 deg, 293 kHz | 85.4 deg, 310 kHz | 88.0 deg, 219 kHz |
+| Restore loop margin, crossing | 67.0 deg, 9.9 kHz | not run | not run | not run |
+| Detector step gain at 300 and 245 mVpk | 0.744, 0.724 | 0.747, 0.728 | 0.771, 0.756 | 0.757, 0.738 |
+
+| Figure, commit 616611c | ss_hot | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|
+| decode: bit errors, smallest margin | 0, 127.8 mV | 0, 122.9 mV | 0, 134.0 mV | 0, 153.3 mV |
+| decode: supply current, idle and receiving | 9.5, 9.7 uA | 12.0, 12.0 uA | 9.5, 10.3 uA | 9.1, 9.3 uA |
+| decode: chain delay | 1.65 us | 1.34 us | 1.24 us | 1.97 us |
+| Restore loop margin, crossing | 70.2 deg, 9.5 kHz | 63.6 deg, 19.1 kHz | 67.5 deg, 16.1 kHz | 69.4 deg, 11.8 kHz |
+| Threshold error at `det`, nominal | 0.42 mV | -0.05 mV | 0.65 mV | -0.39 mV |
+
+No block stopped working and no row was missed at a crossing, so no crossing corner was added to CI. The detector's step gain comes closest to its budget of 0.72, at 0.724 for 245 mVpk at ss_hot.
+
+## Loops with the restore active
+
+The restore closes a second loop from `amp` to `sum`. The gft_restore testbench enables it by wiring (its `rx_data` and `field` inputs high, its `settle` input low) and probes it between its output and `sum` with the main loop closed. Its T is an integrator above a few hertz with a single unity crossing, and the row `restore_loop_stability` holds its margin to at least 55 degrees at every corner.
+
+The same testbench also probes the main loop with the restore active. There the extractor refuses T, because T is real and negative at the lowest frequency. A DC path from `sum` into `vcm` causes it. At 27 C it is ngspice's gmin across the junction of the restore's output switch, whose well sits on `vcm`. At 85 C the junction leakage alone suffices, and it was not found which junctions carry it there. `vcm` comes from a resistor string of about 400 kohm and feeds both the OTA's non-inverting input and the restore's reference. With the main loop broken at its probe, the restore and that path form a positive loop whose gain exceeds 1 at DC. Only with the restore's own probe do all the paths close, and there T is real and positive. `make gmin` runs the main probe with the restore active at default gmin and at 1e-15:
+
+| Corner | Default gmin (1e-12 S) | gmin 1e-15 S |
+|---|---|---|
+| tt | refused, T at 1 uHz at -180 degrees | 86.8 degrees at 257 kHz |
+| ss_cold | refused, as at tt | 88.1 degrees at 213 kHz |
+| ff_hot | refused, as at tt | refused, as at tt |
+| ss with 85 C | refused, as at tt | refused, as at tt |
+
+`amp` less `vcm` at the operating point agrees within 0.3 mV both ways at every corner (`make gmin`), and the restore probe of the same runs gives the row's margins. The margin at the main loop's crossing with the restore active is therefore 86.8 and 88.1 degrees where it can be extracted, against 87.1 and 87.9 degrees with the restore parked (gft in the CI run above).
+
+## Long runs
+
+These run outside CI, each at the three corners, because they simulate more than 1 ms through the coil.
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `make decode-ramp`: bit errors, smallest margin | 0, 141.9 mV | 0, 138.2 mV | 0, 147.0 mV |
+| `make decode-ramp`: `amp` less `vcm` before the pattern and at the end | 1.8, 2.7 mV | 2.4, 12.8 mV | 2.7, 3.6 mV |
+| `make ramp-idle`: settle released after the ramp's end, `amp` less `vcm` at worst afterwards | 49 us, -0.9 mV | 78 us, -0.3 mV | 28 us, -2.1 mV |
+| `make idle-long`: bit errors, smallest margin | 0, 142.0 mV | not finished | not finished |
+
+These figures come from the runs of the power-up work on the netlists of these results with the schematic of rx_core (and its estimated wire loads) and ngspice's default vntol, before the drawn core and the tighter tolerance were merged. They were not repeated on the final netlists. With the carrier on through the 1 ms ramp, the hold does not wait for a steady supply. At ss_cold settle lets go at 739 us, `amp` stays above `vth`, and the watchdog resets the stage only 27 us before the pattern, which still decodes. This is listed in `signoff/pending` as `settle_ramp_carrier`.
 
 ## Using it
 
@@ -51,10 +136,18 @@ Install the tools listed below, then run one of:
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the Python environment, runs the decode testbench at the typical corner (about 3 minutes) and prints the sent and received patterns |
-| `make test` | Builds the Python environment, runs the extractor's tests, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make demo` | Builds the Python environment, runs the decode testbench at the typical corner (about 5 minutes on an idle machine) and prints the sent and received patterns |
+| `make test` | Builds the Python environment, runs the extractor's tests, draws rx_core, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | Draws rx_core into `build/layout/rx_core.gds` |
+| `make layout-png` | Redraws `doc/rx_core_layout.png` from it |
+| `make crossings` | Each block's shortest testbench, and decode, at the four crossing corners |
+| `make threshold-300` | The threshold testbench over 300 mismatch samples at tt, extracted core (`threshold-300-schematic` on the schematic) |
+| `make decode-mismatch` | Decode at tt over 30 mismatch samples |
+| `make decode-ramp`, `make ramp-idle`, `make idle-long` | The long runs above, at the three corners |
+| `make gmin` | gft at default gmin and at 1e-15 at ss_cold and ss with 85 C, and the main loop with the restore active at four corners |
+| `make stimulus` | Retypes the bit stimuli of the history and modulated_run testbenches after an edit of `benches/stimulus.py` |
 
-`.ci/run` installs what it needs and calls `make test`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. Longer runs stay outside CI: `make decode-ramp` decodes after a 1 ms supply ramp with the carrier already on, and `make gmin` repeats the gft testbench at ngspice's default gmin and at 1e-15.
+`.ci/run` installs what it needs and calls `make test`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff's verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Pins of prowl_wake_rx
 
@@ -76,6 +169,7 @@ The testbenches use `trim_os` = `1000`, `hys` = `10` and `thr` = `10`.
 |---|---|---|
 | env_det | New output `idle`, a replica follower without carrier | settle_ctl compares `det` with it, so the carrier threshold tracks the follower over corners |
 | settle_ctl | New input `idle` | As above |
+| settle_ctl | New input `rx_data` | Its watchdog restarts the settle one-shot after a modulated reading longer than any legal run |
 | bias_ref | One bias pin per block: `ibias_det`, `ibias_ota`, `ibias_slc`, `ibias_ctl` | Each sources 250 nA at tt into a diode-connected nfet in its block |
 | bb_fbnet | `settle` high closes the switch; the cell inverts it for its pfet switch | The switch is a pfet with its well on `amp` |
 | bb_restore | New block: `amp`, `vcm`, `rx_data`, `field`, `settle` in, current into `sum`, with `ibias` | Restores the baseline while the carrier is present; the pseudo-resistor alone cannot |
@@ -83,27 +177,39 @@ The testbenches use `trim_os` = `1000`, `hys` = `10` and `thr` = `10`.
 
 ## Simulation settings
 
-Every ngspice run uses `set num_threads=1`. ngspice's default gmin (1e-12 S) is kept. At ss_cold the pseudo-resistor in bb_fbnet conducts far less than gmin, so gmin sets the simulated DC path at `sum`. `make gmin` runs the gft testbench at default gmin and at 1e-15, at ss_cold and at ss with 85 C. The operating point agrees: `amp` - `vcm` is -0.114 mV and -0.136 mV at ss_cold, and -0.0087 mV and -0.0094 mV at ss with 85 C. So does the loop at ss with 85 C, with a margin of 88.10 degrees both ways. At ss_cold with 1e-15 the extractor refuses the run, because T at 1 mHz then has a phase of -48.5 degrees, as only femtoampere conductances remain at `sum`. T from the same files, computed in an interactive session with the low-frequency check left out, crosses unity at the same 233 kHz with the same 89.55 degree margin as at default gmin. With gmin at 1e-15 the gft testbench could not be judged at ss_cold, so the default stays.
+Every ngspice run uses `set num_threads=1`, and every testbench uses a Newton voltage tolerance of 1e-10 V (`vntol`, in the configuration's `[spice]` options). At ngspice's default of 1e-6 V the stage gained charge at `sum` under the carrier ripple at every time point, which showed as a creep of `amp` of about 0.5 mV/us at ff_hot, and failed a run of 16 modulated bits at 5 % index. A convergence study on that run showed that halving the time step leaves the creep where it was, and that from a vntol of 1e-10 V on the result no longer moves with the method, reltol, vntol or the step (failure note "amp crept upward under the carrier"). Trapezoidal integration is kept, because Gear at a 2 ns step damps the coil to 3 % below its amplitude. The start-up testbench alone uses Gear, to stop trapezoidal ringing on the reference's stiff nodes.
 
-The baseband loop is analysed at the operating point without carrier, where bb_restore is parked. While it is active, it adds a slow path from `amp` to `sum` that gives T a phase of -180 degrees at 1 mHz, so the GFT check at the lowest frequency cannot be met in that state; a scratch run of an earlier cut with ideal bias stand-ins read the margin off the crossing as 93.1 degrees with it active against 93.3 degrees parked, at tt. That was not repeated with the final netlists.
+ngspice's default gmin (1e-12 S) is kept. At ss_cold the pseudo-resistor in bb_fbnet conducts far less than gmin, so gmin sets the simulated DC path at `sum`. `make gmin` runs the gft testbench at default gmin and at 1e-15, at ss_cold and at ss with 85 C:
+
+| Corner | gmin | `amp` less `vcm` | Margin of T |
+|---|---|---|---|
+| ss_cold | 1e-12 S | -0.092 mV | 87.89 degrees at 215 kHz |
+| ss_cold | 1e-15 S | -0.113 mV | refused, T at 1 mHz at -48.9 degrees |
+| ss with 85 C | 1e-12 S | -0.0055 mV | 85.63 degrees at 228 kHz |
+| ss with 85 C | 1e-15 S | -0.0064 mV | 85.63 degrees at 228 kHz |
+
+At ss_cold with gmin at 1e-15 only femtoampere conductances remain at `sum`, so T at 1 mHz is not yet real and the extractor refuses the run. The operating point agrees both ways, so the default stays.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| `signoff` | The project's sign-off: it runs every testbench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| `signoff` | The project's sign-off: it runs every testbench at every corner, checks the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | Every simulation |
-| SKY130 PDK (`sky130A` under `$PDK_ROOT`) | Device models and the standard-cell inverter that loads `rx_data` |
+| Magic 8.3 | Draws rx_core from the kit's device generators; signoff extracts and checks it with Magic, netgen and KLayout |
+| SKY130 PDK (`sky130A` under `$PDK_ROOT`) | Device models, Magic's device generators and technology, and the standard-cell inverter that loads `rx_data` |
 | Python 3 with `venv`, NumPy and pytest | The GFT extractor, the demo and the tests; `make` installs NumPy and pytest from PyPI into `build/venv` |
-| GNU make, patch | The build, and the planted fault that signoff applies to a copy |
+| KLayout's Python module (in `$PYTHON_EXE`) | The layout picture |
+| GNU make, patch | The build, and the planted faults that signoff applies to a copy |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit per block, and the levels `rx_core` and `prowl_wake_rx` |
-| `benches/` | ngspice testbenches; `stimulus.py` types out the history testbench's stimulus (`history_stimulus.spice`, generated, do not edit) |
+| `cells/` | One hand-written SPICE subcircuit per block, and the levels `rx_core` and `prowl_wake_rx`. `rx_core.spice` includes `bb_ota.spice` and `slicer.spice`, which is how LVS reads the drawn core's schematic |
+| `layout/` | `rx_core.tcl`, the Magic script that draws rx_core, and `render.py`, which draws its picture |
+| `benches/` | ngspice testbenches and the configurations of the runs outside CI; `stimulus.py` types out the bit stimuli of history and modulated_run (`*_stimulus.spice`, generated, do not edit) |
 | `prowl_wake/` | The GFT extractor and the demo report |
-| `tests/` | pytest tests of the extractor on small decks in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design review and a note on each design failure |
+| `tests/` | pytest tests of the extractor on small decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The receiver's configuration, the locked limits, the drawn core's configuration `rx_core.toml`, and the pending list |
+| `doc/` | The design review, a note on each design failure, and the layout picture |
