@@ -45,6 +45,8 @@ rx_core, the OTA and the slicer, is drawn. Every figure below comes from the sch
 
 The results of 16 modulated bits and of the lockup at ss_cold and ff_hot, and of `make idle-long` below, were not taken from the CI run, because that run had not finished them when these results were written. The CI run itself repeats every row at every corner.
 
+A supply step of +-50 mV with 1 us edges during the pattern, at 150 us (restore parked) and at 202 us (restore active), leaves decode without a bit error at every corner, with a smallest margin of 100.7 mV against 140.0 mV without the step (scratch copies of decode with the step in its supply source, before rx_core was drawn). It is not a row, because it did not fail.
+
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## The drawn core
