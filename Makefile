@@ -77,19 +77,21 @@ gmin: install layout
 # outside CI: each block's shortest bench, and decode, at the crossing corners
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
 crossings: install layout
-	signoff sim benches/crossings.toml startup gft gft_restore threshold detector decode \
-		--corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings | tee build/crossings.log
+	@signoff sim benches/crossings.toml startup gft gft_restore threshold detector decode \
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 # outside CI: the threshold error over 300 mismatch samples at tt, as signed off and on the schematic
-threshold-300: install layout
-	signoff sim signoff/prowl_wake.toml threshold --samples 300 -j 4 --out build/signoff/threshold_300 | tee build/threshold_300.log
-
-threshold-300-schematic: install layout
-	signoff sim signoff/prowl_wake.toml threshold --samples 300 --schematic -j 4 --out build/signoff/threshold_300_schematic | tee build/threshold_300_schematic.log
+threshold-300 threshold-300-schematic: install layout
+	@run=$(subst -,_,$@); \
+	signoff sim signoff/prowl_wake.toml threshold --samples 300 $(if $(findstring schematic,$@),--schematic) -j 4 \
+		--out build/signoff/$$run > build/$$run.log 2>&1; \
+	status=$$?; cat build/$$run.log; exit $$status
 
 # outside CI: decode at tt over 30 mismatch samples
 decode-mismatch: install layout
-	signoff sim benches/mismatch.toml decode --samples 30 -j 4 --out build/signoff/decode_mismatch | tee build/decode_mismatch.log
+	@signoff sim benches/mismatch.toml decode --samples 30 -j 4 --out build/signoff/decode_mismatch > build/decode_mismatch.log 2>&1; \
+	status=$$?; cat build/decode_mismatch.log; exit $$status
 
 # retype the bit stimuli of history and modulated_run after editing benches/stimulus.py
 stimulus:
