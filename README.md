@@ -39,11 +39,11 @@ rx_core, the OTA and the slicer, is drawn. Every figure below comes from the sch
 | drift: bit errors, margin (`carrier_drift`) | 0 | 0, 124 mV | 0, 127 mV | 0, 116 mV | drift |
 | lockup: bit errors, margin (`lockup_recovery`) | 0 | 0, 128 mV | 0, 136 mV | 0, 148 mV | lockup; tt from `signoff sim signoff/prowl_wake.toml lockup --corner tt` on commit 698b0f9 (before the last change to the power-up hold), ss_cold and ff_hot from the power-up work's runs (schematic rx_core, default vntol) |
 | lockup: watchdog count, against 151 us for 16 modulated bits | | 203.5 us | 225.4 us | 184.2 us | the same |
-| 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 36 mV | 0, 42 mV | 0, 51 mV | modulated_run; tt from the same run as lockup, ss_cold and ff_hot from the tolerance study's runs (schematic rx_core, vntol 1e-10) |
-| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 132 mV | 0, 154 mV | the same |
+| 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 36 mV | 0, 48 mV | 0, 39 mV | modulated_run |
+| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 132 mV | 0, 154 mV | modulated_run; tt from the same run as lockup, ss_cold and ff_hot from the tolerance study's runs (schematic rx_core, vntol 1e-10) |
 | Threshold error at `det`, 30 samples at tt: mean, sigma (`threshold_mismatch`) | 2 mV at 3 sigma | -0.165, 0.357 mV (30 samples) | | | threshold |
 
-The results of 16 modulated bits and of the lockup at ss_cold and ff_hot, and of `make idle-long` below, were not taken from the CI run, because that run had not finished them when these results were written. The CI run itself repeats every row at every corner.
+The results of 16 modulated bits at 10 % and of the lockup, and of `make idle-long` below, were not taken from the CI run, because that run had not finished them when these results were written. The CI run itself repeats every row at every corner.
 
 A supply step of +-50 mV with 1 us edges during the pattern, at 150 us (restore parked) and at 202 us (restore active), leaves decode without a bit error at every corner, with a smallest margin of 100.7 mV against 140.0 mV without the step (scratch copies of decode with the step in its supply source, before rx_core was drawn). It is not a row, because it did not fail.
 
