@@ -17,7 +17,7 @@ The baseband loop is analysed with the General Feedback Theorem. The extractor i
 
 ## Results
 
-rx_core, the OTA and the slicer, is drawn. Every figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The figures in the three corner columns come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 509a88c, with the exceptions named in the last column.
+rx_core, the OTA and the slicer, is drawn. Every figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The figures in the three corner columns come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 509a88c (CI took 2197 s on 8 cores).
 
 | Row or figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -37,13 +37,11 @@ rx_core, the OTA and the slicer, is drawn. Every figure below comes from the sch
 | Restore loop margin (`restore_loop_stability`) | 55 deg | 65.4 deg at 14.3 kHz | 70.2 deg at 9.7 kHz | 60.2 deg at 20.3 kHz | gft_restore |
 | history: bit errors, margin (`baseline_recovery`) | 0 | 0, 107 mV | 0, 50 mV | 0, 114 mV | history |
 | drift: bit errors, margin (`carrier_drift`) | 0 | 0, 124 mV | 0, 127 mV | 0, 116 mV | drift |
-| lockup: bit errors, margin (`lockup_recovery`) | 0 | 0, 128 mV | 0, 136 mV | 0, 148 mV | lockup; tt from `signoff sim signoff/prowl_wake.toml lockup --corner tt` on commit 698b0f9 (before the last change to the power-up hold), ss_cold and ff_hot from the power-up work's runs (schematic rx_core, default vntol) |
-| lockup: watchdog count, against 151 us for 16 modulated bits | | 203.5 us | 225.4 us | 184.2 us | the same |
+| lockup: bit errors, margin (`lockup_recovery`) | 0 | 0, 128 mV | 0, 129 mV | 0, 151 mV | lockup |
+| lockup: watchdog count, against 151 us for 16 modulated bits | | 203.5 us | 225.4 us | 184.2 us | lockup |
 | 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 36 mV | 0, 48 mV | 0, 39 mV | modulated_run |
-| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 132 mV | 0, 154 mV | modulated_run; tt from the same run as lockup, ss_cold and ff_hot from the tolerance study's runs (schematic rx_core, vntol 1e-10) |
+| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 133 mV | 0, 154 mV | modulated_run |
 | Threshold error at `det`, 30 samples at tt: mean, sigma (`threshold_mismatch`) | 2 mV at 3 sigma | -0.165, 0.357 mV (30 samples) | | | threshold |
-
-The results of 16 modulated bits at 10 % and of the lockup, and of `make idle-long` below, were not taken from the CI run, because that run had not finished them when these results were written. The CI run itself repeats every row at every corner.
 
 A supply step of +-50 mV with 1 us edges during the pattern, at 150 us (restore parked) and at 202 us (restore active), leaves decode without a bit error at every corner, with a smallest margin of 100.7 mV against 140.0 mV without the step (scratch copies of decode with the step in its supply source, before rx_core was drawn). It is not a row, because it did not fail.
 
