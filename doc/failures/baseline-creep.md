@@ -53,3 +53,17 @@ A scratch copy of the same run with `amp`, `vcm`, `vth`, `rx_data`, `field` and 
 The detector was affected too, because its hold capacitor floats between carrier peaks. With the tighter tolerance its step gain at 300 and 245 mVpk is 0.768 and 0.752 at tt, 0.768 and 0.752 at ss_cold, and 0.756 and 0.738 at ff_hot, against 0.791 and 0.772, 0.763 and 0.767, and 0.771 and 0.754 at the default tolerance (`detector`, schematic, the default from a scratch copy). It still meets its budget of 0.72.
 
 Earlier scratch runs, in which ideal buffers on `vcm` and `vth` seemed to stop the creep, were made at the default tolerances and do not bear on this.
+
+## The restore's share
+
+bb_restore was first added against this creep. Scratch copies with the restore parked (its `field` input tied low) show how much of its work remains at `vntol=1e-10` (schematic, every corner):
+
+| Bench, restore parked | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decode: bit errors, smallest margin | 0, 165.2 mV | 0, 162.4 mV | 0, 158.3 mV |
+| decode: `amp` - `vcm` before the pattern, at the end | -6.1, -5.8 mV | -18.9, -18.7 mV | -3.8, -3.5 mV |
+| history: bit errors of 63 | 37 | 37 | 29 |
+| drift: bit errors of 32 | 16 | 16 | 8 |
+| drift: `amp` - `vcm` after the falling, the rising drift | 627, -308 mV | 625, -444 mV | 575, -112 mV |
+
+In `decode` the whole creep was the artefact: parked, the baseline ends where it began. `history` and `drift` still fail without the restore, because the data history and the carrier's drift displace the baseline further than the one-sided pseudo-resistor can follow, so both benches, their rows and the restore stay. Their waveforms show `amp` a whole step below `vcm` through the history stimulus and following ten times the drift of `det`.
