@@ -2,11 +2,11 @@
 
 ## Symptom
 
-Before bb_restore, `amp` less `vcm` in `decode` was 2.2 mV before the pattern and 40.7 mV after it at tt, and 14.7 mV and 112.3 mV at ff_hot (`signoff sim signoff/prowl_wake.toml decode`, schematic, ngspice's default tolerances). Both levels of `amp` moved up together, so the margin shrank to 124 mV at tt and 71 mV at ff_hot. The charge on `sum` (`amp` + 10 `det` - 11 `sum`, in units of Cf) rose by about 0.25 mV/us from the moment the settle switch opened. With bb_restore in place, the same creep still acted whenever the restore was parked, that is during every modulated bit, and it made a long modulated run fail at 5 % index (see the note on the sixteen-bit modulated run).
+Before bb_restore, `amp` less `vcm` in `decode` was 2.2 mV before the pattern and 40.7 mV after it at tt, and 14.7 mV and 112.3 mV at ff_hot (`signoff sim signoff/prowl_wake.toml decode`, schematic, ngspice's default tolerances). Both levels of `amp` moved up together, so the margin shrank to 124 mV at tt and 71 mV at ff_hot. The charge on `sum` (`amp` + 10 `det` - 11 `sum`, in units of Cf) rose by about 0.25 mV/us from the moment the settle switch opened. With bb_restore in place, the same creep still acted whenever the restore was parked, that is during every modulated bit, and in an earlier cut it locked the receiver after a long modulated run at 5 % index (see the note on the sixteen-bit modulated run).
 
 ## Cause
 
-Numerical. ngspice ends the Newton iteration of a time point once every node voltage moves by less than reltol times its value plus vntol (1e-3 and 1e-6 V by default). Under the 13.56 MHz ripple the charge that this leaves at `sum` does not average out, so the stage gains charge at a steady rate whatever the time step.
+Numerical. ngspice ends the Newton iteration of a time point once every node voltage moves by less than reltol times its value plus vntol (1e-3 and 1e-6 V by default). The creep follows that tolerance and not the time step (table below), so the error that each accepted point leaves in the stage's charge does not average out under the 13.56 MHz ripple, and the stage gains charge at a steady rate.
 
 The convergence study ran the 5 % case of `modulated_run` at ff_hot (thr = 00) from a scratch copy, with the restore parked from 94 us, and took the rise of `amp` less `vcm` and of the stage's charge from 100 to 200 us, each averaged over 1 us (schematic). Times are wall-clock seconds for 205 us on a shared machine.
 

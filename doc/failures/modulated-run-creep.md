@@ -2,7 +2,7 @@
 
 ## Symptom
 
-Through the coil at ff_hot, 300 mVpk, 5 % index, thr = 00 and hys = 10, the pattern 11, sixteen modulated bits, 1111010110 lifted `amp` less `vcm` at the bit centres by 72 mV over the sixteen bits, from 219 to 291 mV, while bb_restore was parked. The first unmodulated bit then landed at +79 mV, above the lower trip point, so `rx_data` stayed low, the restore stayed parked, and 7 of the next 10 bits were wrong. The same pattern from an ideal `det` source did not creep.
+In a scratch run of an earlier cut of the receiver, through the coil at ff_hot, 300 mVpk, 5 % index, thr = 00 and hys = 10, the pattern 11, sixteen modulated bits, 1111010110 lifted `amp` less `vcm` at the bit centres by 72 mV over the sixteen bits, from 219 to 291 mV, while bb_restore was parked. The first unmodulated bit then landed at +79 mV, above the lower trip point, so `rx_data` stayed low, the restore stayed parked, and 7 of the next 10 bits were wrong. The same pattern from an ideal `det` source did not creep.
 
 The `modulated_run` bench sends that pattern. With ngspice's default tolerances it still shows the climb on the present netlists, though the bits now decode (`signoff sim` of a scratch copy with the default options, `modulated_run` at 5 %, schematic):
 
