@@ -30,9 +30,9 @@ set_input_delay {*}$outside -min 0 $synchronous
 set_output_delay {*}$outside -max 295 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# rx_data and field come from the analog receiver and clear from outside the clock domain. Each
-# enters a two-flop synchroniser, so only the wire to the first flop is bounded (10 ns) and hold
-# is not checked.
+# rx_data and field come from the analog receiver and clear from outside the clock domain, so each
+# must enter a two-flop synchroniser. Only the wire to the first flop is bounded (10 ns), and hold is
+# not checked.
 set_input_delay 0 -clock clk $asynchronous
 set_max_delay 10 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

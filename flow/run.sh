@@ -34,10 +34,13 @@ if ! flow_make finish > "$build/flow.log" 2>&1; then
     exit 1
 fi
 echo "flow: the stock flow took $(( $(date +%s) - start )) s"
-
-# time the routed design, one corner at a time
 results=$build/results/sky130hd/wake_corr/base
 reports=$build/reports/sky130hd/wake_corr/base
+for file in 6_final.odb 6_final.gds; do
+    [[ -s $results/$file ]] || { echo "flow: the stock flow left no $file"; exit 1; }
+done
+
+# time the routed design, one corner at a time
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rules=$PDK_ROOT/sky130A/libs.tech/openlane
 time_corner() {

@@ -28,6 +28,7 @@ set report [open $::env(TIME_REPORT) w]
 puts $report "corner $corner"
 puts $report "liberty [file tail $::env(TIME_LIB)]"
 puts $report "rc [file tail $::env(TIME_RC_RULES)]"
+puts $report "period_ns [format %.3f [sta::time_sta_ui [[sta::find_clock clk] period]]]"
 puts $report "setup_slack_ns [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts $report "hold_slack_ns [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 puts $report "max_slew_violations [sta::max_slew_violation_count]"

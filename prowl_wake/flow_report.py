@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 STAGE = Path("sky130hd") / "wake_corr" / "base"
+PERIOD_NS = 590.0
 TIME_KEYS = (
+    "period_ns",
     "setup_slack_ns",
     "hold_slack_ns",
     "max_slew_violations",
@@ -68,7 +70,9 @@ def read_time(path, corner):
         if key not in fields:
             raise FlowReportError(f"{path}: no {key}")
         figures[key] = number(fields[key], f"{path}: {key}")
-    for key in TIME_KEYS[2:]:
+    if abs(figures["period_ns"] - PERIOD_NS) > 1e-3:
+        raise FlowReportError(f"{path}: clk period {figures['period_ns']} ns, expected {PERIOD_NS} ns")
+    for key in TIME_KEYS[3:]:
         figures[key] = count(figures[key], f"{path}: {key}")
     return figures
 

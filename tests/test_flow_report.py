@@ -67,6 +67,7 @@ def test_missing_report_fails(build, name, capsys):
     ("hold_slack_ns 0.375", "hold_slack_ns 1e+30"),
     ("hold_slack_ns 0.375\n", ""),
     ("max_fanout_violations 4", "max_fanout_violations 2.5"),
+    ("period_ns 590.000", "period_ns 0.000"),
 ])
 def test_garbled_time_report_fails(build, old, new):
     path = build / "reports" / STAGE / "time_fast.rpt"
