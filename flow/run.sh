@@ -7,7 +7,7 @@ run=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 build=$run/orfs
 
 # check the tools
-for tool in yosys openroad python3; do
+for tool in yosys openroad klayout python3; do
     command -v "$tool" >/dev/null || { echo "flow: $tool is not installed"; exit 1; }
 done
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
