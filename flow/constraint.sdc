@@ -13,6 +13,7 @@ set_timing_derate -late 1.05
 
 # drive and load the ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
 set_load 0.01 [all_outputs]
 set_max_fanout 16 [current_design]
 
@@ -21,12 +22,13 @@ set outside [at_mean_arrival clk]
 set synchronous [get_ports {rst_n pattern[*] max_errors[*]}]
 set asynchronous [get_ports {rx_data field clear}]
 
-# The configuration and the reset come from registers on clk elsewhere on the chip,
-# which are given half the period to reach the ports.
+# The configuration and the reset come from registers on clk elsewhere on the chip. They change
+# no earlier than the clock edge and are given half the period to reach the ports.
 set_input_delay {*}$outside -max 295 $synchronous
 set_input_delay {*}$outside -min 0 $synchronous
 
-# The outputs are read by registers on clk elsewhere on the chip, with half the period for the wiring there.
+# The outputs are read by registers on clk elsewhere on the chip, which are given the other half
+# of the period and no hold beyond their own.
 set_output_delay {*}$outside -max 295 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
