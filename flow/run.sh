@@ -7,7 +7,7 @@ run=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 build=$run/orfs
 
 # check the tools
-for tool in yosys openroad klayout python3; do
+for tool in yosys openroad klayout python3 taskset; do
     command -v "$tool" >/dev/null || { echo "flow: $tool is not installed"; exit 1; }
 done
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
@@ -39,6 +39,17 @@ reports=$build/reports/sky130hd/wake_corr/base
 for file in 6_final.odb 6_final.gds; do
     [[ -s $results/$file ]] || { echo "flow: the stock flow left no $file"; exit 1; }
 done
+
+# Check the final GDS with the platform's KLayout deck. The deck asks for four threads, so it is
+# held to two of this job's CPUs.
+echo "flow: KLayout DRC of the final GDS"
+cpus=$(python3 -c 'import os; print(",".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0))[:2]))')
+if ! taskset -c "$cpus" make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$build" drc >> "$build/flow.log" 2>&1; then
+    tail -n 20 "$build/flow.log"
+    echo "flow: the KLayout DRC failed, see $build/flow.log"
+    exit 1
+fi
 
 # time the routed design, one corner at a time
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib

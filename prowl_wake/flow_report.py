@@ -1,6 +1,7 @@
 """Flow report reader"""
 
 import json
+import xml.etree.ElementTree as ElementTree
 import math
 import sys
 from pathlib import Path
@@ -106,6 +107,23 @@ def drc_markers(path):
     return sum(1 for line in path.read_text(errors="replace").splitlines() if line.startswith("violation type:"))
 
 
+def klayout_markers(path):
+    """Markers in KLayout's report database of the final GDS."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowReportError(f"{path}: no such file")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise FlowReportError(f"{path}: not a report database ({error})") from None
+    items = root.find("items")
+    if root.tag != "report-database" or root.find("categories") is None or items is None:
+        raise FlowReportError(f"{path}: not a report database with categories and items")
+    if not len(root.find("categories")):
+        raise FlowReportError(f"{path}: the DRC deck checked no rule")
+    return len(items.findall("item"))
+
+
 def figures(build):
     """The flow's figures from its build folder (WORK_HOME)."""
     build = Path(build)
@@ -129,6 +147,7 @@ def figures(build):
     # add up the violations
     parts = {
         "detailed route DRC": drc,
+        "KLayout DRC": klayout_markers(reports / "6_drc.lyrdb"),
         "antenna nets": count(route["detailedroute__antenna__violating__nets"], "antenna nets"),
         "flow max slew": count(finish["finish__timing__drv__max_slew"], "flow max slew"),
         "flow max capacitance": count(finish["finish__timing__drv__max_cap"], "flow max capacitance"),

@@ -22,7 +22,7 @@ def test_known_build_gives_known_figures():
     result = flow_report.figures(CASE)
     assert result["setup_slack_ns"] == 12.5
     assert result["hold_slack_ns"] == 0.375
-    assert result["violations"] == 2 + 1 + 3 + 1 + 4
+    assert result["violations"] == 2 + 1 + 1 + 3 + 1 + 4
     assert result["cells"] == 200
     assert result["cell_area_um2"] == 2500.5
 
@@ -32,7 +32,7 @@ def test_main_prints_the_figures(capsys):
     output = capsys.readouterr().out
     assert "setup_slack_ns = 12.500\n" in output
     assert "hold_slack_ns = 0.375\n" in output
-    assert "violations = 11\n" in output
+    assert "violations = 12\n" in output
 
 
 def test_corners_are_not_swapped(build):
@@ -50,6 +50,7 @@ def test_corners_are_not_swapped(build):
     "reports/sky130hd/wake_corr/base/time_fast.rpt",
     "reports/sky130hd/wake_corr/base/5_route_drc.rpt",
     "reports/sky130hd/wake_corr/base/drt_antennas.log",
+    "reports/sky130hd/wake_corr/base/6_drc.lyrdb",
     "logs/sky130hd/wake_corr/base/5_2_route.json",
     "logs/sky130hd/wake_corr/base/6_report.json",
 ])
@@ -94,4 +95,25 @@ def test_drc_report_must_match_the_router(build):
     path = build / "reports" / STAGE / "5_route_drc.rpt"
     path.write_text("")
     with pytest.raises(flow_report.FlowReportError, match="markers"):
+        flow_report.figures(build)
+
+
+
+@pytest.mark.parametrize("old, new", [
+    ("</report-database>", ""),
+    ("<items>", "<markers>"),
+])
+def test_garbled_klayout_report_fails(build, old, new):
+    path = build / "reports" / STAGE / "6_drc.lyrdb"
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(flow_report.FlowReportError, match="report database"):
+        flow_report.figures(build)
+
+
+def test_klayout_report_without_rules_fails(build):
+    path = build / "reports" / STAGE / "6_drc.lyrdb"
+    text = path.read_text()
+    start, end = text.index("<categories>"), text.index("</categories>")
+    path.write_text(text[:start] + "<categories>" + text[end:])
+    with pytest.raises(flow_report.FlowReportError, match="no rule"):
         flow_report.figures(build)
