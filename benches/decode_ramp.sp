@@ -31,9 +31,6 @@ ctune rf_in 0 {ctune}
 xload_data rx_data 0 0 vdd vdd rx_data_b sky130_fd_sc_hd__inv_1
 xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 
-* use KLU, about 12 % faster than Sparse here with the same figures (it breaks .noise, which this deck does not run)
-.options klu
-
 .control
 save v(vdd) v(rf_in) v(rx_data) v(field) v(xrx.amp) v(xrx.vcm) v(xrx.vth) i(vsup)
 tran 2n 1250u 0 2n

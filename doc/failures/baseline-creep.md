@@ -40,13 +40,13 @@ Gear integration is no cure by itself, and at a 2 ns step it damps the coil: `de
 
 The configuration's `[spice]` options set `vntol=1e-10` for every bench, and trapezoidal integration stays. The start-up bench keeps its own Gear line, for the reason given in the note on its ringing probe currents.
 
-`decode` still decodes at every corner with it (`signoff sim signoff/prowl_wake.toml decode`, schematic). The tolerance makes a run 1.3 times as long, and the carrier benches now use the KLU solver, which gives the same figures 12 % faster, so a decode run takes 194 s at tt against 163 s before:
+`decode` still decodes at every corner with it (`signoff sim signoff/prowl_wake.toml decode`, schematic), and a decode run takes 1.3 times as long as at the default tolerance (163 s at tt before, on a lightly loaded machine):
 
 | Corner | Bit errors | Smallest margin | `amp` - `vcm` before the pattern, at the end | Run time |
 |---|---|---|---|---|
-| tt | 0 | 140.0 mV | 0.1, 2.8 mV | 194 s |
-| ss_cold | 0 | 136.1 mV | 0.0, 14.4 mV | 206 s |
-| ff_hot | 0 | 146.2 mV | -1.1, 0.4 mV | 209 s |
+| tt | 0 | 140.0 mV | 0.1, 2.8 mV | 218 s |
+| ss_cold | 0 | 136.1 mV | 0.0, 14.4 mV | 226 s |
+| ff_hot | 0 | 146.2 mV | -1.1, 0.4 mV | 273 s |
 
 A scratch copy of the same run with `amp`, `vcm`, `vth`, `rx_data`, `field` and `vdd` written out shows both levels of `amp` steady through the pattern at every corner. The sixteen-bit modulated run, where the restore stays parked longest, is shown fixed at every corner in the note on that run, which also lists what still reaches `sum`.
 

@@ -24,12 +24,12 @@ Figures from `signoff sim signoff/prowl_wake.toml modulated_run` (schematic). Th
 
 | Corner | Index | Rise over the run | Smallest margin | Bit errors | Run time |
 |---|---|---|---|---|---|
-| tt | 5 % | -11.5 mV | 43.5 mV | 0 | 249 s |
-| ss_cold | 5 % | -19.6 mV | 42.3 mV | 0 | 259 s |
-| ff_hot | 5 % | -0.7 mV | 51.3 mV | 0 | 261 s |
-| tt | 10 % | -22.5 mV | 139.9 mV | 0 | 261 s |
-| ss_cold | 10 % | -38.5 mV | 132.2 mV | 0 | 273 s |
-| ff_hot | 10 % | -8.6 mV | 153.9 mV | 0 | 273 s |
+| tt | 5 % | -11.5 mV | 43.5 mV | 0 | 316 s |
+| ss_cold | 5 % | -19.6 mV | 42.3 mV | 0 | 310 s |
+| ff_hot | 5 % | -0.7 mV | 51.3 mV | 0 | 286 s |
+| tt | 10 % | -22.5 mV | 139.9 mV | 0 | 294 s |
+| ss_cold | 10 % | -38.5 mV | 132.2 mV | 0 | 318 s |
+| ff_hot | 10 % | -8.6 mV | 153.9 mV | 0 | 334 s |
 
 The waveforms of a scratch copy of the same runs with `amp`, `vcm`, `vth`, `det`, `sum`, `rx_data`, `field` and the restore's enable written out show the fix at every corner and index: from 120 to 240 us `amp` less `vcm` moves by 1.2 mV at most, and the stage's charge stays within 1.6 mV from 100 to 240 us.
 
