@@ -248,9 +248,9 @@ def build(case, source, seed):
     raise StreamError(f"{case.name}: cannot place the carrier edges away from decisions")
 
 
-def write(path, built_cases, source_text, seed):
+def write(path, built_cases, source_text, seed, command):
     rng = random.Random(seed)
-    lines = [f"# {source_text}"]
+    lines = [f"# written by {command}", f"# {source_text}"]
     for case, built in built_cases:
         time, rx, field_on, carrier = built["time"], built["rx"], built["field"], built["carrier"]
         lines += [f"stream {case.name}", f"pattern {case.pattern:04x}", f"max_errors {case.max_errors}",
@@ -291,7 +291,8 @@ def main(argv=None):
         print(f"{case.name}: {len(built['bits'])} bits, {sum(built['counted'])} counted, "
               f"wake expected at bits {built['wakes'] or 'none'} ({case.note})")
         built_cases.append((case, built))
-    write(args.out, built_cases, source.describe(), args.seed)
+    command = " ".join(["python3 -m prowl_wake.wake_streams"] + (argv if argv is not None else sys.argv[1:]))
+    write(args.out, built_cases, source.describe(), args.seed, command)
     print(f"wrote {len(built_cases)} streams to {args.out}")
     return 0
 
