@@ -215,7 +215,7 @@ def envelope(duration, bursts, bits=(), bit_start=0.0, step=STEP):
 
 # time-domain model
 
-def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False, step=STEP):
+def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False, park_from=None, step=STEP):
     """Step the receiver through a coil envelope, one model step per sample.
 
     The detector, the stage's low-pass and the restore's pole are first-order sections, the slicer
@@ -258,6 +258,7 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
     shot_steps = int(round(p.shot_s / step))
     hold_steps = 0 if start_powered else int(round(p.hold_s / step))
     watchdog_steps = int(round(p.watchdog_s / step))
+    park_step = count if park_from is None else int(round(park_from / step))
 
     amp = np.empty(count)
     det_out = np.empty(count)
@@ -265,10 +266,12 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
     field_out = np.empty(count, dtype=np.uint8)
     settle_out = np.empty(count, dtype=np.uint8)
     restore_out = np.empty(count, dtype=np.uint8)
+    coil_out = np.empty(count)
 
-    coil = 0.0
-    det = 0.0
-    det_seen = 0.0
+    # start either at power-up without carrier, or powered and at rest on the first level
+    coil = float(level[0]) if start_powered else 0.0
+    det = p.det_gain * coil
+    det_seen = det
     charge = 0.0
     output = 0.0
     current = 0.0
@@ -327,7 +330,7 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
         slot = slot + 1 if slot + 1 < delay_steps else 0
 
         # restore, decision-directed
-        if field_on and not settle and rx:
+        if field_on and not settle and rx and k < park_step:
             wanted = gm * (output - offset)
             if wanted > source:
                 wanted = source
@@ -349,6 +352,7 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
             watch = 0
 
         amp[k] = output
+        coil_out[k] = coil
         det_out[k] = det
         rx_out[k] = rx
         field_out[k] = field_on
@@ -356,7 +360,7 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
         restore_out[k] = restoring
 
     return {"amp": amp + p.vcm, "det": det_out, "rx_data": rx_out, "field": field_out,
-            "settle": settle_out, "restore": restore_out}
+            "settle": settle_out, "restore": restore_out, "coil": coil_out}
 
 
 @dataclass

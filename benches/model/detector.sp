@@ -1,0 +1,75 @@
+* model block run: env_det step gain, release, droop, and settle_ctl's hold and one-shot
+.param qcoil=20 fcarrier=13.56meg lcoil=1u rcoil=4.26 ctune=135.6p
+.param va={coil_vpk/qcoil} vb={coil_vpk/qcoil*(1-mod_index)/(1+mod_index)}
+
+* supply, 1 us ramp
+vsup vdd 0 pwl(0 0 1u {vdd})
+
+* trims: trim_os 1000, hys 10, thr 10
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+
+* carrier on at 25 us, modulated from 45 to 60 us, off at 75 us
+venv envelope 0 pwl(0 0 25u 0 25.05u {va} 45u {va} 45.05u {vb} 60u {vb} 60.05u {va} 75u {va} 75.05u 0)
+
+* coil: induced voltage in series with L and R, tuning capacitor across its ends
+bemf emf 0 v = v(envelope) * sin(6.283185307 * fcarrier * time)
+rcoil emf coil_mid {rcoil}
+lcoil coil_mid rf_in {lcoil}
+ctune rf_in 0 {ctune}
+
+* digital inputs that read rx_data and field
+xload_data rx_data 0 0 vdd vdd rx_data_b sky130_fd_sc_hd__inv_1
+xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vdd) v(rf_in) v(xrx.det) v(xrx.idle) v(xrx.settle) v(field)
+tran 2n 82u 0 2n
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+
+* step gain, as the detector testbench measures it
+meas tran coil_peak max v(rf_in) from=36u to=44.9u
+meas tran coil_low max v(rf_in) from=51u to=59.9u
+meas tran det_high avg v(xrx.det) from=40u to=44.9u
+meas tran det_low avg v(xrx.det) from=55u to=59.9u
+meas tran det_idle avg v(xrx.idle) from=40u to=44.9u
+let det_step_gain = (det_high - det_low) / (coil_peak - coil_low)
+print det_step_gain
+
+* ripple of det on the unmodulated carrier
+meas tran det_top max v(xrx.det) from=43u to=44.9u
+meas tran det_bottom min v(xrx.det) from=43u to=44.9u
+let det_ripple = det_top - det_bottom
+print det_ripple
+
+* 63 % times of the falling and the rising step, the coil's own lag included
+let fall_level = det_high - 0.632 * (det_high - det_low)
+let rise_level = det_low + 0.632 * (det_high - det_low)
+meas tran t_fall when v(xrx.det)=$&fall_level fall=1 from=45u to=59u
+meas tran t_rise when v(xrx.det)=$&rise_level rise=1 from=60u to=74u
+let fall_time = t_fall - 45u
+let rise_time = t_rise - 60u
+print fall_time
+print rise_time
+
+* droop once the carrier is gone, between 50 and 100 mV below the carrier's level
+let droop_start = det_high - 0.05
+let droop_end = det_high - 0.10
+meas tran t_droop_start when v(xrx.det)=$&droop_start fall=1 from=75u to=82u
+meas tran t_droop_end when v(xrx.det)=$&droop_end fall=1 from=75u to=82u
+let droop = 0.05 / (t_droop_end - t_droop_start)
+print droop
+
+* settle_ctl: end of the power-up hold, end of the one-shot, field's delay
+meas tran t_hold when v(xrx.settle)=$&vhalf fall=1 from=1u to=25u
+meas tran t_shot when v(xrx.settle)=$&vhalf fall=1 from=25.1u to=45u
+meas tran t_field when v(field)=$&vhalf rise=1 from=25u to=45u
+let shot_time = t_shot - 25u
+let field_delay = t_field - 25u
+print t_hold
+print shot_time
+print field_delay
+print det_high
+print det_idle
+.endc
+.end

@@ -1,0 +1,216 @@
+"""Behavioural model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from prowl_wake import blocks, model, model_bench
+
+
+def quiet(**changes):
+    """Design parameters with the restore, the pseudo-resistor and the carrier comparator out of the way."""
+    parameters = model.design_parameters()
+    parameters.restore_gm_s = 0.0
+    parameters.pr_on_s = 0.0
+    parameters.field_on_v = 10.0
+    parameters.field_off_v = 9.0
+    parameters.ota_gain = 1e7
+    parameters.ota_gbw_hz = 1e12
+    for name, value in changes.items():
+        setattr(parameters, name, value)
+    return parameters
+
+
+# small-signal transfer
+
+def test_midband_gain_is_ten_and_inverting():
+    gain = model.stage_transfer(quiet(), 10e3, restore=False)
+    print(f"midband gain {gain:.4f}")
+    assert abs(gain) == pytest.approx(10, rel=0.01)
+    assert gain.real < 0
+
+
+def test_pseudo_resistor_corner():
+    parameters = quiet()
+    parameters.pr_on_s = 2 * math.pi * 100 * parameters.cf
+    assert parameters.pr_corner_hz() == pytest.approx(100, rel=1e-9)
+    gain = abs(model.stage_transfer(parameters, [100, 1e4], restore=False))
+    print(f"gain at the corner {gain[0]:.3f}, above it {gain[1]:.3f}")
+    assert gain[0] / gain[1] == pytest.approx(1 / math.sqrt(2), rel=0.01)
+
+
+def test_restore_corner_is_gm_over_two_pi_cf():
+    parameters = quiet(restore_pole_hz=1e12)
+    parameters.restore_gm_s = 2 * math.pi * 15e3 * parameters.cf
+    assert parameters.restore_corner_hz() == pytest.approx(15e3, rel=1e-9)
+    parked = abs(model.stage_transfer(parameters, 15e3, restore=False))
+    active = abs(model.stage_transfer(parameters, 15e3, restore=True))
+    print(f"restore corner gain ratio {active / parked:.4f}")
+    assert active / parked == pytest.approx(1 / math.sqrt(2), rel=0.01)
+
+
+def test_restore_pole_peaks_the_response():
+    parameters = quiet(restore_pole_hz=30e3)
+    parameters.restore_gm_s = 2 * math.pi * 15e3 * parameters.cf
+    frequency = np.logspace(3.5, 5.5, 200)
+    ratio = np.abs(model.stage_transfer(parameters, frequency, True) / model.stage_transfer(parameters, frequency, False))
+    print(f"peak {20 * np.log10(ratio.max()):.2f} dB at {frequency[ratio.argmax()] / 1e3:.1f} kHz")
+    assert 20 * np.log10(ratio.max()) > 1
+    assert 10e3 < frequency[ratio.argmax()] < 60e3
+
+
+# time-domain stage and slicer
+
+def test_step_at_det_moves_amp_down_ten_times():
+    parameters = quiet()
+    count = 2000
+    level = np.full(count, 0.3)
+    level[1000:] = 0.31
+    run = model.simulate(level, parameters, seed=1, noise=False, start_powered=True)
+    step = run["amp"][1900] - run["amp"][900]
+    expected = -10 * parameters.det_gain * 0.01
+    print(f"amp step {step * 1e3:.2f} mV, expected {expected * 1e3:.2f} mV")
+    assert step == pytest.approx(expected, rel=0.02)
+
+
+def ramp_run(order):
+    """amp ramped slowly through both trip points, up then down or down then up."""
+    parameters = quiet(slicer_delay_s=model.STEP)
+    gain = 10 * parameters.det_gain
+    swing = 0.45 / gain
+    base = 0.3
+    pieces = []
+    if order == "up_first":
+        pieces = [np.full(200, base), np.linspace(base, base - swing, 4000), np.linspace(base - swing, base, 4000)]
+    else:
+        # jump above both trip points first, then ramp
+        pieces = [np.full(200, base), np.full(200, base - swing), np.linspace(base - swing, base, 4000),
+                  np.linspace(base, base - swing, 4000)]
+    level = np.concatenate(pieces)
+    run = model.simulate(level, parameters, seed=1, noise=False, start_powered=True)
+    return parameters, run
+
+
+@pytest.mark.parametrize("order", ["up_first", "down_first"])
+def test_hysteresis_trips_at_each_point(order):
+    parameters, run = ramp_run(order)
+    amp = run["amp"] - parameters.vcm
+    rx = run["rx_data"].astype(int)
+    changes = [k for k in np.nonzero(np.diff(rx))[0] if k > 400]
+    upper = parameters.voff_v["10"] + parameters.trip_upper_v
+    lower = parameters.voff_v["10"] + parameters.trip_lower_v
+    falls = [k for k in changes if rx[k + 1] == 0]
+    rises = [k for k in changes if rx[k + 1] == 1]
+    print(f"{order}: falls at {[round(amp[k - 1] * 1e3, 1) for k in falls]} mV, "
+          f"rises at {[round(amp[k - 1] * 1e3, 1) for k in rises]} mV")
+    assert len(falls) == 1 and len(rises) == 1
+    assert amp[falls[0] - 1] == pytest.approx(upper, abs=0.003)
+    assert amp[rises[0] - 1] == pytest.approx(lower, abs=0.003)
+    if order == "up_first":
+        assert falls[0] < rises[0]
+    else:
+        assert rises[0] < falls[0]
+
+
+# measurements
+
+def test_fit_of_a_known_tone():
+    time = np.arange(0, 200e-6, 10e-9)
+    value = 0.3 + 0.05 * np.sin(2 * math.pi * 10e3 * time + 0.7) + 20 * time
+    value += 0.01 * np.sin(2 * math.pi * model.FCARRIER * time)
+    fitted = model.fit_tone(time, value, 10e3)
+    print(f"fitted {abs(fitted):.6f} at {math.degrees(np.angle(fitted)):.3f} degrees")
+    assert abs(fitted) == pytest.approx(0.05, rel=1e-3)
+    assert np.angle(fitted) == pytest.approx(0.7 - math.pi / 2, abs=2e-3)
+
+
+def test_fit_refuses_less_than_a_period():
+    time = np.arange(0, 50e-6, 10e-9)
+    with pytest.raises(model.ModelError):
+        model.fit_tone(time, np.sin(2 * math.pi * 10e3 * time), 10e3)
+
+
+def test_chain_gain_of_a_known_ratio():
+    time = np.arange(0, 200e-6, 5e-9)
+    envelope = 0.3 * (1 + 0.02 * np.sin(2 * math.pi * 10e3 * time))
+    amp = -2 * (envelope - 0.3)
+    gain = model_bench.chain_gain(time, time, envelope, amp, (0, 200e-6))
+    print(f"gain {20 * math.log10(abs(gain)):.4f} dB at {math.degrees(np.angle(gain)):.2f} degrees")
+    assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert abs(np.angle(gain)) == pytest.approx(math.pi, abs=0.01)
+
+
+def test_carrier_peaks_follow_the_envelope():
+    time = np.arange(0, 20e-6, 2e-9)
+    envelope = 0.3 * (1 + 0.05 * np.sin(2 * math.pi * 100e3 * time))
+    carrier = envelope * np.sin(2 * math.pi * model.FCARRIER * time)
+    peak_time, peak = model_bench.carrier_peaks(time, carrier)
+    expected = 0.3 * (1 + 0.05 * np.sin(2 * math.pi * 100e3 * peak_time))
+    print(f"worst peak error {np.abs(peak - expected).max() * 1e6:.1f} uV over {peak.size} cycles")
+    assert peak.size > 250
+    assert np.abs(peak - expected).max() < 1e-4
+
+
+# the public function
+
+def test_receive_decodes_a_pattern_at_the_clock():
+    bits = [0, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 0, 1, 1, 0] * 4
+    bursts = [model.Burst(30e-6, 1e-3, 0.3, 0.1)]
+    start = 80e-6
+    reception = model.receive(bits, bursts, model.design_parameters(), seed=3, bit_start=start)
+    assert np.allclose(np.diff(reception.time), 1 / model.CLOCK)
+    centre = start + (np.arange(len(bits)) + 0.5) * model.BIT_TIME + 1.5e-6
+    got = reception.rx_data[np.round(centre * model.CLOCK).astype(int)]
+    print(f"sent {''.join(map(str, bits))}\ngot  {''.join(map(str, got))}")
+    assert list(got) == bits
+    assert reception.field[int(20e-6 * model.CLOCK)] == 0
+    assert reception.field[int(start * model.CLOCK)] == 1
+
+
+def test_model_refuses_a_bad_parameter():
+    parameters = model.design_parameters()
+    parameters.det_gain = float("nan")
+    with pytest.raises(model.ModelError):
+        model.simulate(np.zeros(10), parameters, seed=1)
+
+
+# block-run output that is missing or garbled
+
+def test_error_in_a_log_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_log("det_step_gain = 0.76\nError: unknown subckt: xrx\n")
+
+
+def test_failed_measure_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_log("meas tran t_fall when ... failed!\nfall_time = 1e-6\n")
+
+
+def test_missing_value_fails():
+    values = blocks.parse_log("det_step_gain = 0.76\ndet_ripple = 0.01\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.detector(values)
+
+
+def test_garbled_value_is_not_read():
+    values = blocks.parse_log("voff10 = 0.2O\n")
+    assert "voff10" not in values
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "ota_ac.txt"
+    path.write_text("frequency gain gain input input\n1 2 3 4 5\n2 x 3 4 5\n3 2 3 4 5\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(path, ["gain", "input"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(tmp_path / "restore_dc.txt", ["current"])
+
+
+def test_crossed_trip_points_fail():
+    values = {"voff10": 0.2, "voff00": 0.1, "trip_upper": -0.04, "trip_lower": 0.04, "delay_fall": 4e-7, "delay_rise": 7e-7}
+    with pytest.raises(blocks.BlockError):
+        blocks.slicer(values)
