@@ -165,6 +165,69 @@ class OwnSource:
         return time, rx, field_on, self.delay_s
 
 
+class ModelSource:
+    """The receiver's behavioural model at the specification's weakest carrier"""
+
+    def __init__(self, parameters, amplitude_v=0.3, index=0.1, thr="10"):
+        from prowl_wake import model
+
+        self.model = model
+        self.parameters = parameters
+        self.amplitude_v = amplitude_v
+        self.index = index
+        self.thr = thr
+        self.rate_hz = 1 / model.STEP
+        self.delay_s, self.jitter_s, self.edge_delays = self.calibrate()
+
+    def describe(self):
+        groups = {}
+        for name, origin in sorted(self.parameters.source.items()):
+            groups.setdefault(origin, []).append(name)
+        origins = "; ".join(f"{origin} for {', '.join(names)}" for origin, names in sorted(groups.items()))
+        rise, fall = self.edge_delays
+        return (f"streams from the receiver model at {self.amplitude_v * 1e3:.0f} mVpk and {self.index * 100:.0f} % "
+                f"index, thr = {self.thr}, with noise, parameters at corner {self.parameters.corner}: {origins}. "
+                f"Chain delay {self.delay_s * 1e6:.2f} us (rising {rise * 1e6:.2f}, falling {fall * 1e6:.2f}), "
+                f"edge jitter {self.jitter_s * 1e9:.0f} ns rms, measured on a calibration stream")
+
+    def receive(self, bits, start_s, carrier_s, seed):
+        bursts = [self.model.Burst(on_s, off_s, self.amplitude_v, self.index) for on_s, off_s in carrier_s]
+        duration = start_s + len(bits) * BIT_S + 20e-6
+        found = self.model.receive(bits, bursts, self.parameters, seed, rate=self.rate_hz, bit_start=start_s,
+                                   duration=duration, thr=self.thr, noise=True)
+        return found.time, found.rx_data.astype(bool), found.field.astype(bool)
+
+    def calibrate(self):
+        rng = random.Random(13)
+        bits = [1] * 8 + random_bits(rng, 200) + [1] * 4
+        start_s = 25e-6
+        time, rx, _ = self.receive(bits, start_s, [(start_s - 5e-6, start_s + len(bits) * BIT_S)], 7)
+        return chain_delay(time, rx, bits, start_s, first=8)
+
+    def streams(self, bits, start_s, carrier_s, rate_hz, seed):
+        time, rx, field_on = self.receive(bits, start_s, carrier_s, seed)
+        return time, rx, field_on, self.delay_s
+
+
+def chain_delay(time, rx, bits, start_s, first=0):
+    """Return the mean delay from each change of the sent bits to rx_data's next edge, its rms spread,
+    and the mean delays of rising and falling edges"""
+    edges = np.flatnonzero(np.diff(rx.astype(int))) + 1
+    delays = {0: [], 1: []}
+    for index in range(max(first, 1), len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        sent_s = start_s + index * BIT_S
+        later = edges[time[edges] > sent_s]
+        if later.size == 0 or time[later[0]] - sent_s > BIT_S / 2 or rx[later[0]] != bits[index]:
+            raise StreamError(f"rx_data does not follow the change of bit {index} at {sent_s * 1e6:.2f} us")
+        delays[bits[index]].append(time[later[0]] - sent_s)
+    if not delays[0] or not delays[1]:
+        raise StreamError("the calibration stream has no rising or no falling edge")
+    every = np.array(delays[0] + delays[1])
+    return float(every.mean()), float(every.std()), (float(np.mean(delays[1])), float(np.mean(delays[0])))
+
+
 def carrier_samples(time, carrier_s):
     on = np.zeros(time.size, dtype=bool)
     for on_s, off_s in carrier_s:
@@ -230,6 +293,7 @@ def build(case, source, seed):
         carrier_s = [(start_s + (on + shift[0]) * BIT_S, start_s + (off + shift[1]) * BIT_S)
                      for (on, off), shift in zip(carrier, shifts)]
         time, rx, field_on, delay_s = source.streams(bits, start_s, carrier_s, RATE_HZ, seed)
+        time, rx, field_on = np.asarray(time), np.asarray(rx, dtype=bool), np.asarray(field_on, dtype=bool)
         carrier_on = carrier_samples(time, carrier_s)
         try:
             values, counted, wakes = expect(case, bits, flags, start_s, time, rx, field_on, carrier_on, delay_s)
@@ -277,9 +341,20 @@ def main(argv=None):
     parser.add_argument("out", help="stream file to write")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--only", help="write only the cases whose names start with this")
+    parser.add_argument("--source", choices=("model", "own"), default="model",
+                        help="the receiver model, or the generator's own stand-in for unit cases")
     args = parser.parse_args(argv)
 
-    source = OwnSource()
+    if args.source == "own":
+        source = OwnSource()
+    else:
+        from prowl_wake import model
+
+        print("taking the model's parameters")
+        found = model.parameters_for_caller(Path(args.out).resolve().parent / "blocks")
+        # under signoff this hands back the block runs' (parameters, seconds, extra)
+        parameters = found[0] if isinstance(found, tuple) else found
+        source = ModelSource(parameters)
     print(source.describe())
     chosen = [case for case in cases() if not args.only or case.name.startswith(args.only)]
     if not chosen:

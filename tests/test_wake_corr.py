@@ -166,5 +166,50 @@ def test_clear_restarts_the_count():
     assert expected_wakes(0xB4E2, 0, sent, clears=[45]) == [37]
 
 
-def test_unknown_case_name_fails(tmp_path, capsys):
-    assert wake_streams.main([str(tmp_path / "s.txt"), "--only", "nokit"]) == 1
+def test_unknown_case_name_fails(tmp_path):
+    assert wake_streams.main([str(tmp_path / "s.txt"), "--only", "nokit", "--source", "own"]) == 1
+
+
+# chain delay
+
+def edges_after(bits, start_s, rise_s, fall_s, rate_hz=20e6):
+    time = np.arange(0, start_s + (len(bits) + 2) * wake_streams.BIT_S, 1 / rate_hz)
+    rx = np.ones(time.size, dtype=bool)
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            at = start_s + index * wake_streams.BIT_S + (rise_s if bits[index] else fall_s)
+            rx[time >= at] = bool(bits[index])
+    return time, rx
+
+
+BITS = [1, 1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 1]
+
+
+@pytest.mark.parametrize("rise_s, fall_s", [(1.0e-6, 2.0e-6), (2.0e-6, 1.0e-6)])
+def test_chain_delay_tells_rising_from_falling(rise_s, fall_s):
+    time, rx = edges_after(BITS, 10e-6, rise_s, fall_s)
+    mean, spread, (rise, fall) = wake_streams.chain_delay(time, rx, BITS, 10e-6)
+    assert rise == pytest.approx(rise_s, abs=60e-9)
+    assert fall == pytest.approx(fall_s, abs=60e-9)
+    assert mean == pytest.approx(1.5e-6, abs=60e-9)
+    assert spread == pytest.approx(0.5e-6, abs=60e-9)
+
+
+def test_chain_delay_of_the_own_source():
+    source = wake_streams.OwnSource(delay_s=2.5e-6, jitter_s=0.0, settle_s=0.0)
+    time, rx, _, _ = source.streams(BITS, 10e-6, [(5e-6, 10e-6 + len(BITS) * wake_streams.BIT_S)], 20e6, 1)
+    mean, spread, _ = wake_streams.chain_delay(time, rx, BITS, 10e-6)
+    assert mean == pytest.approx(2.5e-6, abs=60e-9)
+    assert spread < 60e-9
+
+
+def test_stuck_rx_data_fails():
+    time, rx = edges_after(BITS, 10e-6, 1e-6, 1e-6)
+    with pytest.raises(wake_streams.StreamError):
+        wake_streams.chain_delay(time, np.ones_like(rx), BITS, 10e-6)
+
+
+def test_inverted_rx_data_fails():
+    time, rx = edges_after(BITS, 10e-6, 1e-6, 1e-6)
+    with pytest.raises(wake_streams.StreamError):
+        wake_streams.chain_delay(time, ~rx, BITS, 10e-6)
