@@ -101,8 +101,8 @@ def cases():
         for code in range(4):
             out.append(Case(
                 f"step{pattern:04x}_max{code}", pattern, code,
-                [("off", 2), ("idle", 80), ("off", 6), ("idle", 4), ("data", [0] * 10), ("idle", 20), ("off", 4)],
-                note="carrier arrival, long idle, loss, a modulated run soon after the return, loss again"))
+                [("off", 2), ("idle", 106), ("off", 6), ("idle", 4), ("data", [0] * 10), ("idle", 20), ("off", 4)],
+                note="carrier arrival, 1 ms idle, loss, a modulated run soon after the return, loss again"))
 
     # clear, then the pattern again before and after 16 bits
     pattern = 0x5A3C
