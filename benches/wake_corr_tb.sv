@@ -227,6 +227,7 @@ module wake_corr_tb;
         reg [8*40:1]   key;
         reg [8*4096:1] line;
         int            fd, code, index, value, rx, fl, on;
+        int            bits_stated, samples_stated, wakes_stated;
         logic [15:0]   word;
 
         if (!$value$plusargs("streams=%s", path)) begin
@@ -257,7 +258,9 @@ module wake_corr_tb;
                         "start_ps": code = $fscanf(fd, "%d", start_ps);
                         "delay_ps": code = $fscanf(fd, "%d", delay_ps);
                         "end_ps": code = $fscanf(fd, "%d", end_ps);
-                        "bits", "samples", "expect_wakes": code = $fscanf(fd, "%d", value);
+                        "bits": code = $fscanf(fd, "%d", bits_stated);
+                        "samples": code = $fscanf(fd, "%d", samples_stated);
+                        "expect_wakes": code = $fscanf(fd, "%d", wakes_stated);
                         "b": begin
                             code = $fscanf(fd, "%d %d", index, value);
                             bit_value[index] = value;
@@ -276,6 +279,10 @@ module wake_corr_tb;
                         "end": begin
                             if (bit_count == 0 || sample_count == 0 || counted_expected < 0) begin
                                 $display("FAIL %0s: the stream has no bits, samples or expectation", name);
+                                failures++;
+                            end else if (bit_count != bits_stated || sample_count != samples_stated
+                                         || wake_count != wakes_stated) begin
+                                $display("FAIL %0s: the stream is cut short", name);
                                 failures++;
                             end else begin
                                 run_stream();

@@ -87,6 +87,16 @@ def test_missing_stream_file_fails(tmp_path):
     assert figure(out, "failures") >= 1
 
 
+def test_cut_stream_fails(tmp_path):
+    text = SHORT.read_text()
+    start = text.index("stream off1_max3")
+    cut = text.index("\nb 20 ", start)
+    resumed = text.index("\nclear", start) if "\nclear" in text[start:] else text.index("\nexpect_counted", start)
+    out = run_streams(tmp_path, text[:cut] + text[resumed:])
+    assert "FAIL off1_max3: the stream is cut short" in out
+    assert figure(out, "failures") >= 1
+
+
 def test_garbled_line_fails(tmp_path):
     out = run_streams(tmp_path, SHORT.read_text().replace("expect_counted", "expect_cuonted", 1))
     assert figure(out, "failures") >= 1
