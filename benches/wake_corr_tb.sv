@@ -280,6 +280,10 @@ module wake_corr_tb;
                             if (bit_count == 0 || sample_count == 0 || counted_expected < 0) begin
                                 $display("FAIL %0s: the stream has no bits, samples or expectation", name);
                                 failures++;
+                            end else if (bit_count > MAX_BITS || sample_count > MAX_SAMPLES
+                                         || clear_count > MAX_MARKS || wake_count > MAX_MARKS) begin
+                                $display("FAIL %0s: the stream is longer than the testbench holds", name);
+                                failures++;
                             end else if (bit_count != bits_stated || sample_count != samples_stated
                                          || wake_count != wakes_stated) begin
                                 $display("FAIL %0s: the stream is cut short", name);
