@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus
+.PHONY: install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus model-sweep
 
 install: $(VENV)/installed
 
@@ -92,6 +92,11 @@ threshold-300 threshold-300-schematic: install layout
 decode-mismatch: install layout
 	@signoff sim benches/mismatch.toml decode --samples 30 -j 4 --out build/signoff/decode_mismatch > build/decode_mismatch.log 2>&1; \
 	status=$$?; cat build/decode_mismatch.log; exit $$status
+
+# outside CI: the model's bit errors against index and amplitude, 10^6 bits at each corner, into build/model_sweep
+model-sweep: install layout
+	@signoff sim benches/model_sweep.toml model_sweep --corner $(LONG_CORNERS) -j $(LONG_JOBS) --out build/signoff/model_sweep > build/model_sweep.log 2>&1; \
+	status=$$?; cat build/model_sweep.log; exit $$status
 
 # retype the bit stimuli of history and modulated_run after editing benches/stimulus.py
 stimulus:

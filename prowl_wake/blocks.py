@@ -16,6 +16,7 @@ DECKS = ROOT / "benches" / "model"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CARRIER_ON = 25e-6
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 
 
@@ -133,8 +134,8 @@ def read_table(path, columns):
 # each block run, then what the model takes from it
 
 def detector(values):
-    gain, ripple, fall, rise, droop, hold, shot, field_delay = need(
-        values, ["det_step_gain", "det_ripple", "fall_time", "rise_time", "droop", "t_hold", "shot_time", "field_delay"],
+    gain, ripple, fall, rise, droop, hold, shot, field_rise = need(
+        values, ["det_step_gain", "det_ripple", "fall_time", "rise_time", "droop", "t_hold", "shot_time", "t_field"],
         "detector.sp")
     if not 0.3 < gain < 1.2:
         raise BlockError(f"detector.sp: step gain {gain:.3f} is not a working detector's")
@@ -146,7 +147,7 @@ def detector(values):
         "det_droop_v_per_s": droop,
         "hold_s": hold,
         "shot_s": shot,
-        "field_delay_s": field_delay,
+        "field_delay_s": max(field_rise - max(CARRIER_ON, hold), 0.1e-6),
     }
 
 
@@ -191,16 +192,25 @@ def restore(values, dc, fine, ac):
     frequency = ac["scale"]
     gm = ac["gm"]
     gm_low = gm[np.argmin(np.abs(frequency - 100.0))]
+    # A negative transconductance is a broken restore, not a broken run, so the model takes it and shows its effect.
     if np.real(gm_low) <= 0 or slope <= 0:
-        raise BlockError(f"restore.sp: transconductance {np.real(gm_low):.3g} S is not positive: "
-                         "the restore would run away from vcm")
+        print(f"model: the restore's transconductance is {np.real(gm_low):.3g} S, so it pushes amp away from vcm", flush=True)
     phase = np.unwrap(np.angle(gm / gm_low))
     past = np.nonzero(phase < -math.pi / 4)[0]
     if not past.size:
         raise BlockError("restore.sp: the transconductance's phase never reaches -45 degrees below 10 MHz")
     k = past[0]
     pole = float(np.interp(-math.pi / 4, [phase[k], phase[k - 1]], [frequency[k], frequency[k - 1]]))
+    # join the coarse and the fine sweep onto the model's grid
+    grid = -0.4 + 1e-3 * np.arange(801)
+    swept = np.concatenate([difference, fine["scale"]])
+    currents = np.concatenate([current, fine["current"]])
+    order = np.argsort(swept, kind="stable")
+    curve = np.interp(grid, swept[order], currents[order])
     return {
+        "restore_curve_a": curve.tolist(),
+        "restore_curve_start_v": -0.4,
+        "restore_curve_step_v": 1e-3,
         "restore_gm_s": float(np.real(gm_low)),
         "restore_pole_hz": pole,
         "restore_source_a": float(current.max()),
@@ -239,7 +249,7 @@ PARAMETER_SOURCES = {
                     "hold_s", "shot_s", "field_delay_s"),
     "ota.sp": ("ota_gain", "ota_gbw_hz", "sum_parasitic_f", "amp_low", "amp_high", "vcm"),
     "restore.sp": ("restore_gm_s", "restore_pole_hz", "restore_source_a", "restore_sink_a", "restore_offset_v",
-                   "pr_on_s", "pr_off_s"),
+                   "restore_curve_a", "pr_on_s", "pr_off_s"),
     "slicer.sp": ("voff_v", "trip_upper_v", "trip_lower_v", "slicer_delay_s"),
     "noise.sp": ("noise_det_v2_per_hz",),
 }

@@ -49,6 +49,10 @@ class Parameters:
     restore_source_a: float = 8e-9
     restore_sink_a: float = 8e-9
     restore_offset_v: float = 0.0
+    # static current into sum against amp less vcm on a uniform grid; empty for a clipped line
+    restore_curve_a: list = field(default_factory=list)
+    restore_curve_start_v: float = -0.4
+    restore_curve_step_v: float = 1e-3
 
     # slicer and the threshold taps
     voff_v: dict = field(default_factory=lambda: {"00": 0.10, "01": 0.15, "10": 0.20, "11": 0.25})
@@ -118,6 +122,17 @@ class Parameters:
         }
 
 
+def restore_curve(parameters):
+    """The restore's static current against amp less vcm, as a grid and its values."""
+    p = parameters
+    if p.restore_curve_a:
+        values = np.asarray(p.restore_curve_a, dtype=float)
+        grid = p.restore_curve_start_v + p.restore_curve_step_v * np.arange(values.size)
+        return grid, values
+    grid = p.restore_curve_start_v + p.restore_curve_step_v * np.arange(801)
+    return grid, np.clip(p.restore_gm_s * (grid - p.restore_offset_v), -p.restore_sink_a, p.restore_source_a)
+
+
 def design_parameters(corner="tt"):
     """The design values of the cells' comments and the budgets, not a simulation."""
     return Parameters(corner=corner)
@@ -134,8 +149,6 @@ def check(parameters):
     for name in positive:
         if getattr(parameters, name) <= 0:
             raise ModelError(f"parameter {name} must be positive, not {getattr(parameters, name)}")
-    if parameters.restore_gm_s < 0:
-        raise ModelError(f"restore transconductance is negative ({parameters.restore_gm_s:.3g} S): the restore would run away")
     if not parameters.amp_low < parameters.vcm < parameters.amp_high:
         raise ModelError(f"vcm {parameters.vcm} V lies outside amp's range {parameters.amp_low} to {parameters.amp_high} V")
     if not parameters.trip_lower_v < parameters.trip_upper_v:
@@ -166,8 +179,11 @@ def chain_transfer(parameters, frequency, restore=True):
     return detector_transfer(parameters, frequency) * stage_transfer(parameters, frequency, restore)
 
 
-def fit_tone(time, value, frequency):
-    """Complex amplitude of one tone, fitted with an offset and a slope over the samples given."""
+def fit_tone(time, value, frequency, harmonics=5):
+    """Complex amplitude of one tone, fitted with its harmonics, an offset and a slope over the samples given.
+
+    The harmonics are fitted too, because a slope is not orthogonal to them and would carry them into the tone.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 8:
@@ -179,7 +195,10 @@ def fit_tone(time, value, frequency):
         raise ModelError(f"a tone fit needs at least one whole period, got {periods:.3f}")
     phase = 2 * math.pi * frequency * time
     centred = time - time.mean()
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time), centred])
+    columns = [np.cos(phase), np.sin(phase), np.ones_like(time), centred]
+    for order in range(2, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(basis, value, rcond=None)
     return complex(solution[0], -solution[1])
 
@@ -247,10 +266,11 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
     high = p.amp_high - p.vcm
     upper = p.voff_v[thr] + p.trip_upper_v
     lower = p.voff_v[thr] + p.trip_lower_v
-    gm = p.restore_gm_s
-    offset = p.restore_offset_v
-    source = p.restore_source_a
-    sink = -p.restore_sink_a
+    _, curve = restore_curve(p)
+    curve = curve.tolist()
+    curve_start = p.restore_curve_start_v
+    curve_scale = 1 / p.restore_curve_step_v
+    curve_last = len(curve) - 2
     pr_on = p.pr_on_s
     pr_off = p.pr_off_s
     field_steps = max(1, int(round(p.field_delay_s / step)))
@@ -331,11 +351,14 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
 
         # restore, decision-directed
         if field_on and not settle and rx and k < park_step:
-            wanted = gm * (output - offset)
-            if wanted > source:
-                wanted = source
-            elif wanted < sink:
-                wanted = sink
+            position = (output - curve_start) * curve_scale
+            cell = int(position)
+            if cell < 0:
+                wanted = curve[0]
+            elif cell > curve_last:
+                wanted = curve[-1]
+            else:
+                wanted = curve[cell] + (curve[cell + 1] - curve[cell]) * (position - cell)
             current += (wanted - current) * a_pole
             restoring = 1
         else:

@@ -13,10 +13,10 @@ from prowl_wake import blocks, model
 TONE = 10e3
 DEPTH = 0.02
 T_ON = 20e-6
-ACTIVE = (100e-6, 300e-6)
-T_PARK = 300e-6
-PARKED = (310e-6, 410e-6)
-T_END = 410e-6
+ACTIVE = (100e-6, 200e-6)
+T_PARK = 200e-6
+PARKED = (210e-6, 310e-6)
+T_END = 310e-6
 
 
 def bench_value(name, default=None):
@@ -60,11 +60,14 @@ def carrier_peaks(time_s, voltage):
     return np.array(peak_time), np.array(peak_value)
 
 
-def window(time_s, value, span):
+def window(time_s, value, span, step=5e-9):
+    """Samples on a uniform grid over the span, so that the simulator's uneven steps weigh nothing in a fit."""
     inside = (time_s >= span[0]) & (time_s <= span[1])
-    if inside.sum() < 8:
-        raise blocks.BlockError(f"no samples between {span[0] * 1e6:.0f} and {span[1] * 1e6:.0f} us")
-    return time_s[inside], value[inside]
+    slack = 1e-3 * (span[1] - span[0])
+    if inside.sum() < 8 or time_s[0] > span[0] + slack or time_s[-1] < span[1] - slack:
+        raise blocks.BlockError(f"no samples over the whole span {span[0] * 1e6:.0f} to {span[1] * 1e6:.0f} us")
+    grid = span[0] + step * np.arange(int(round((span[1] - span[0]) / step)))
+    return grid, np.interp(grid, time_s, value)
 
 
 def chain_gain(time_s, envelope_time, envelope, amp, span):
@@ -99,7 +102,7 @@ def transistor_chain(folder, header, netlist, vdd, coil_vpk):
 
 def model_chain(parameters, coil_vpk):
     """The same drive through the model, without noise, fitted the same way."""
-    duration = T_END
+    duration = T_END + 1e-6
     step_time = np.arange(int(round(duration / model.STEP))) * model.STEP
     ramp = np.clip((step_time - T_ON) / 50e-9, 0, 1)
     level = coil_vpk * ramp * (1 + DEPTH * np.sin(2 * math.pi * TONE * (step_time - T_ON)))

@@ -146,9 +146,10 @@ def main(argv=None):
         header, netlist, folder = blocks.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         vdd = bench_value("vdd")
-        amplitude = bench_value("coil_vpk")
-        index = bench_value("mod_index")
-        thr, why = threshold_code(index)
+        if not args.sweep:
+            amplitude = bench_value("coil_vpk")
+            index = bench_value("mod_index")
+            thr, why = threshold_code(index)
         parameters, seconds, _ = blocks.measure(folder, header, netlist, corner, vdd)
         if args.sweep:
             rows = run_sweep(parameters, args.bits, args.sweep)

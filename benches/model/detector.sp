@@ -23,7 +23,7 @@ xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(rf_in) v(xrx.det) v(xrx.idle) v(xrx.settle) v(field)
+save v(vdd) v(rf_in) v(xrx.det) v(xrx.idle) v(xrx.settle) v(xrx.xctl.hold_ramp) v(field)
 tran 2n 82u 0 2n
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
@@ -60,15 +60,15 @@ meas tran t_droop_end when v(xrx.det)=$&droop_end fall=1 from=75u to=82u
 let droop = 0.05 / (t_droop_end - t_droop_start)
 print droop
 
-* settle_ctl: end of the power-up hold, end of the one-shot, field's delay
-meas tran t_hold when v(xrx.settle)=$&vhalf fall=1 from=1u to=25u
+* settle_ctl: end of the power-up hold, end of the one-shot, field's rise
+* The hold may still run when the carrier arrives, and field waits for it.
+meas tran t_hold when v(xrx.xctl.hold_ramp)=$&vhalf rise=1 from=1u to=82u
 meas tran t_shot when v(xrx.settle)=$&vhalf fall=1 from=25.1u to=45u
 meas tran t_field when v(field)=$&vhalf rise=1 from=25u to=45u
 let shot_time = t_shot - 25u
-let field_delay = t_field - 25u
 print t_hold
+print t_field
 print shot_time
-print field_delay
 print det_high
 print det_idle
 .endc
