@@ -1,7 +1,7 @@
 """Behavioural model of the receiver"""
 
 import math
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 
@@ -411,16 +411,14 @@ def receive(bits, bursts, parameters, seed, rate=CLOCK, bit_start=0.0, duration=
     return Reception(sample_time, run["rx_data"][index], run["field"][index])
 
 
-def parameters_for_caller(workdir=None):
-    """Parameters at the corner signoff names, from the caller's own block runs, or the design values."""
+def parameters_for_caller():
+    """Parameters from the caller's own block runs where signoff names a corner's models and cells,
+    otherwise the design values of the typical corner, marked as such in their source."""
     import os
 
-    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST") and os.environ.get("SIGNOFF_DIR"):
         from prowl_wake import blocks
 
-        return blocks.measure(workdir or os.environ.get("SIGNOFF_DIR", "."))
+        parameters, _, _ = blocks.measure(os.environ["SIGNOFF_DIR"])
+        return parameters
     return design_parameters()
-
-
-def with_changes(parameters, **changes):
-    return replace(parameters, **changes)
