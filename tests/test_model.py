@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from prowl_wake import blocks, model, model_bench
+from prowl_wake import blocks, model, model_ber, model_bench
 
 
 def quiet(**changes):
@@ -214,3 +214,58 @@ def test_crossed_trip_points_fail():
     values = {"voff10": 0.2, "voff00": 0.1, "trip_upper": -0.04, "trip_lower": 0.04, "delay_fall": 4e-7, "delay_rise": 7e-7}
     with pytest.raises(blocks.BlockError):
         blocks.slicer(values)
+
+
+# the bit-error record
+
+def fabricated_run(part, parameters, margins, delay=1.5e-6):
+    """rx_data that copies the bits after a delay, and amp that keeps a given margin in each burst."""
+    count = int(round(part.duration / model.STEP)) + 10
+    time = np.arange(count) * model.STEP
+    slot = np.floor((time - delay - part.bit_start) / model.BIT_TIME).astype(int)
+    slot = np.clip(slot, 0, part.bits.size - 1)
+    rx = part.bits[slot].astype(np.uint8)
+    upper = parameters.voff_v["10"] + parameters.trip_upper_v
+    lower = parameters.voff_v["10"] + parameters.trip_lower_v
+    amp = np.zeros(count)
+    for burst, margin in zip(part.bursts, margins):
+        inside = (time >= burst.start) & (time < burst.stop)
+        amp[inside] = np.where(rx[inside] == 1, lower - margin, upper + margin)
+    return {"rx_data": rx, "amp": amp + parameters.vcm}
+
+
+@pytest.mark.parametrize("margins", [(0.03, 0.08), (0.08, 0.03)])
+def test_record_keeps_the_smaller_margin_of_either_burst(margins):
+    parameters = model.design_parameters()
+    part = model_ber.segment(np.random.default_rng(1), 40e-6, 0.3, 0.1, 100)
+    errors, bits, margin, delays = model_ber.decode(part, fabricated_run(part, parameters, margins), parameters, "10")
+    print(f"margins {margins}: {errors} errors in {bits} bits, smallest margin {margin * 1e3:.1f} mV, delays {delays}")
+    assert errors == 0
+    assert bits == int(part.counted.sum()) > 200
+    assert margin == pytest.approx(min(margins), abs=1e-9)
+    assert delays == [pytest.approx(1.5e-6, abs=2 * model.STEP)] * 2
+
+
+def test_record_counts_flipped_bits():
+    parameters = model.design_parameters()
+    part = model_ber.segment(np.random.default_rng(2), 40e-6, 0.3, 0.1, 100)
+    run = fabricated_run(part, parameters, (0.05, 0.05))
+    counted = np.nonzero(part.counted & (part.bits == 1))[0][-3:]
+    for slot in counted:
+        centre = int(round((part.bit_start + (slot + 0.5) * model.BIT_TIME + 1.5e-6) / model.STEP))
+        run["rx_data"][centre - 5:centre + 5] = 0
+    errors, _, _, _ = model_ber.decode(part, run, parameters, "10")
+    print(f"{errors} errors for 3 flipped bits")
+    assert errors == 3
+
+
+def test_threshold_code_from_the_row_or_the_pin_table(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_THR1", raising=False)
+    monkeypatch.delenv("SIGNOFF_THR0", raising=False)
+    assert model_ber.threshold_code(0.05)[0] == "00"
+    assert model_ber.threshold_code(0.1)[0] == "10"
+    monkeypatch.setenv("SIGNOFF_THR1", "0")
+    with pytest.raises(model.ModelError):
+        model_ber.threshold_code(0.1)
+    monkeypatch.setenv("SIGNOFF_THR0", "1")
+    assert model_ber.threshold_code(0.1)[0] == "01"
