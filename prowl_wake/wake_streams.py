@@ -351,10 +351,7 @@ def main(argv=None):
         from prowl_wake import model
 
         print("taking the model's parameters")
-        found = model.parameters_for_caller(Path(args.out).resolve().parent / "blocks")
-        # under signoff this hands back the block runs' (parameters, seconds, extra)
-        parameters = found[0] if isinstance(found, tuple) else found
-        source = ModelSource(parameters)
+        source = ModelSource(model.parameters_for_caller())
     print(source.describe())
     chosen = [case for case in cases() if not args.only or case.name.startswith(args.only)]
     if not chosen:
