@@ -134,6 +134,7 @@ class OwnSource:
     field_rise_s: float = 3e-6
     field_fall_s: float = 5e-6
     loss_s: float = 2e-6
+    start_s: float = 2e-6
 
     def describe(self):
         return (f"streams from the bench's own generator, not the receiver model: chain delay "
@@ -177,6 +178,8 @@ class ModelSource:
         self.index = index
         self.thr = thr
         self.rate_hz = 1 / model.STEP
+        # start the bits after the power-up hold, which holds field low whatever the carrier does
+        self.start_s = parameters.hold_s + 2e-6
         self.delay_s, self.jitter_s, self.edge_delays = self.calibrate()
 
     def describe(self):
@@ -287,7 +290,7 @@ def expect(case, bits, flags, start_s, time, rx, field_on, carrier, delay_s):
 def build(case, source, seed):
     """Sample the source for one case, moving carrier edges that land on a decision"""
     bits, carrier, flags = case.layout()
-    start_s = 2e-6
+    start_s = source.start_s
     shifts = [[0.0, 0.0] for _ in carrier]
     for _ in range(100):
         carrier_s = [(start_s + (on + shift[0]) * BIT_S, start_s + (off + shift[1]) * BIT_S)
