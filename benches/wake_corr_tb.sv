@@ -9,11 +9,11 @@ module wake_corr_tb;
     localparam int MAX_MARKS   = 64;
     localparam int MAX_REPORTS = 8;
 
-    // correlator
+    // correlator, with reset and the asynchronous inputs unknown until the first stream
     logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        rx_data = 1'b0;
-    logic        field = 1'b0;
+    logic        rst_n;
+    logic        rx_data;
+    logic        field;
     logic [15:0] pattern = 16'h0000;
     logic [1:0]  max_errors = 2'd0;
     logic        clear = 1'b0;
@@ -124,6 +124,7 @@ module wake_corr_tb;
         // stop the previous stream's clock, then reset the correlator
         generation++;
         reports = 0;
+        #(clock_ps);
         rst_n = 1'b0;
         clear = 1'b0;
         #(4 * clock_ps);
