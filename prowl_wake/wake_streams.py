@@ -12,7 +12,6 @@ CARRIER_HZ = 13.56e6
 CLOCK_PS = round(8 / CARRIER_HZ * 1e12)
 BIT_PS = 16 * CLOCK_PS
 BIT_S = BIT_PS * 1e-12
-RATE_HZ = 20e6
 
 # Timing of the correlator seen from its input, in clocks after a bit's delayed start.
 # It samples rx_data near 8.5 and shifts the bit in near 11.5, so field must hold from 7.5 to 14
@@ -135,6 +134,7 @@ class OwnSource:
     field_fall_s: float = 5e-6
     loss_s: float = 2e-6
     start_s: float = 2e-6
+    rate_hz: float = 20e6
 
     def describe(self):
         return (f"streams from the bench's own generator, not the receiver model: chain delay "
@@ -142,11 +142,11 @@ class OwnSource:
                 f"{self.settle_s * 1e6:.0f} us after the carrier arrives, field {self.field_rise_s * 1e6:.0f} us after "
                 f"arrival and {self.field_fall_s * 1e6:.0f} us after loss")
 
-    def streams(self, bits, start_s, carrier_s, rate_hz, seed):
-        """Return rx_data and field sampled at rate_hz for grid bits from start_s and carrier intervals in seconds"""
+    def streams(self, bits, start_s, carrier_s, seed):
+        """Return rx_data and field for grid bits from start_s and carrier intervals in seconds"""
         rng = np.random.default_rng(seed)
         end_s = start_s + len(bits) * BIT_S + 20e-6
-        time = np.arange(0.0, end_s, 1 / rate_hz)
+        time = np.arange(0.0, end_s, 1 / self.rate_hz)
         rx = np.zeros(time.size, dtype=bool)
         field_on = np.zeros(time.size, dtype=bool)
         for on_s, off_s in carrier_s:
@@ -207,7 +207,7 @@ class ModelSource:
         time, rx, _ = self.receive(bits, start_s, [(start_s - 5e-6, start_s + len(bits) * BIT_S)], 7)
         return chain_delay(time, rx, bits, start_s, first=8)
 
-    def streams(self, bits, start_s, carrier_s, rate_hz, seed):
+    def streams(self, bits, start_s, carrier_s, seed):
         time, rx, field_on = self.receive(bits, start_s, carrier_s, seed)
         return time, rx, field_on, self.delay_s
 
@@ -295,7 +295,7 @@ def build(case, source, seed):
     for _ in range(100):
         carrier_s = [(start_s + (on + shift[0]) * BIT_S, start_s + (off + shift[1]) * BIT_S)
                      for (on, off), shift in zip(carrier, shifts)]
-        time, rx, field_on, delay_s = source.streams(bits, start_s, carrier_s, RATE_HZ, seed)
+        time, rx, field_on, delay_s = source.streams(bits, start_s, carrier_s, seed)
         time, rx, field_on = np.asarray(time), np.asarray(rx, dtype=bool), np.asarray(field_on, dtype=bool)
         carrier_on = carrier_samples(time, carrier_s)
         try:

@@ -207,7 +207,7 @@ def test_chain_delay_tells_rising_from_falling(rise_s, fall_s):
 
 def test_chain_delay_of_the_own_source():
     source = wake_streams.OwnSource(delay_s=2.5e-6, jitter_s=0.0, settle_s=0.0)
-    time, rx, _, _ = source.streams(BITS, 10e-6, [(5e-6, 10e-6 + len(BITS) * wake_streams.BIT_S)], 20e6, 1)
+    time, rx, _, _ = source.streams(BITS, 10e-6, [(5e-6, 10e-6 + len(BITS) * wake_streams.BIT_S)], 1)
     mean, spread, _ = wake_streams.chain_delay(time, rx, BITS, 10e-6)
     assert mean == pytest.approx(2.5e-6, abs=60e-9)
     assert spread < 60e-9
