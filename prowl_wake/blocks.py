@@ -201,6 +201,14 @@ def restore(values, dc, fine, ac):
         raise BlockError("restore.sp: the transconductance's phase never reaches -45 degrees below 10 MHz")
     k = past[0]
     pole = float(np.interp(-math.pi / 4, [phase[k], phase[k - 1]], [frequency[k], frequency[k - 1]]))
+    # capacitances of the feedback network from the currents into sum at 10 kHz
+    at = np.argmin(np.abs(frequency - 10e3))
+    omega = 2 * math.pi * frequency[at]
+    cf = float(np.imag(ac["feedback"][at]) / omega)
+    cin = float(np.imag(ac["coupling"][at]) / omega)
+    if not (50e-15 < cf < 500e-15 and 3 < cin / cf < 30):
+        raise BlockError(f"restore.sp: Cf {cf * 1e15:.1f} fF and Cin {cin * 1e15:.1f} fF are not the feedback network's")
+
     # join the coarse and the fine sweep onto the model's grid
     grid = -0.4 + 1e-3 * np.arange(801)
     swept = np.concatenate([difference, fine["scale"]])
@@ -211,6 +219,8 @@ def restore(values, dc, fine, ac):
         "restore_curve_a": curve.tolist(),
         "restore_curve_start_v": -0.4,
         "restore_curve_step_v": 1e-3,
+        "cf": cf,
+        "cin_over_cf": cin / cf,
         "restore_gm_s": float(np.real(gm_low)),
         "restore_pole_hz": pole,
         "restore_source_a": float(current.max()),
@@ -249,7 +259,7 @@ PARAMETER_SOURCES = {
                     "hold_s", "shot_s", "field_delay_s"),
     "ota.sp": ("ota_gain", "ota_gbw_hz", "sum_parasitic_f", "amp_low", "amp_high", "vcm"),
     "restore.sp": ("restore_gm_s", "restore_pole_hz", "restore_source_a", "restore_sink_a", "restore_offset_v",
-                   "restore_curve_a", "pr_on_s", "pr_off_s"),
+                   "restore_curve_a", "pr_on_s", "pr_off_s", "cf", "cin_over_cf"),
     "slicer.sp": ("voff_v", "trip_upper_v", "trip_lower_v", "slicer_delay_s"),
     "noise.sp": ("noise_det_v2_per_hz",),
 }
@@ -278,7 +288,7 @@ def measure(folder, header=None, netlist=None, corner=None, vdd=None):
     found, seconds["restore"] = run_deck(deck)
     measured.update(restore(found, read_table(folder / "restore_dc.txt", ["current", "pseudo"]),
                             read_table(folder / "restore_fine.txt", ["current"]),
-                            read_table(folder / "restore_ac.txt", ["gm"])))
+                            read_table(folder / "restore_ac.txt", ["gm", "feedback", "coupling"])))
 
     deck = write_deck("slicer", folder, header, netlist, common)
     found, seconds["slicer"] = run_deck(deck)
@@ -294,7 +304,7 @@ def measure(folder, header=None, netlist=None, corner=None, vdd=None):
     for deck_name, names in PARAMETER_SOURCES.items():
         for name in names:
             source[name] = f"schematic block run {deck_name} at {corner}"
-    for name in ("cf", "cin_over_cf", "field_on_v", "field_off_v", "watchdog_s"):
+    for name in ("field_on_v", "field_off_v", "watchdog_s"):
         source[name] = "design value"
     parameters.source = source
     model.check(parameters)

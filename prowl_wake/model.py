@@ -97,6 +97,8 @@ class Parameters:
             "det_release_us": self.det_release_s * 1e6,
             "det_droop_mv_per_us": self.det_droop_v_per_s * 1e-3,
             "det_ripple_mv": self.det_ripple_v * 1e3,
+            "cf_ff": self.cf * 1e15,
+            "cin_over_cf": self.cin_over_cf,
             "stage_gain": self.midband_gain(),
             "pr_corner_hz": self.pr_corner_hz(),
             "ota_gain_db": 20 * math.log10(self.ota_gain),

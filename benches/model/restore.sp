@@ -25,6 +25,12 @@ bamp_pr amp_pr 0 v = v(vcm) + v(diff)
 vsense_pr sum_pr sum_hold dc 0
 xfb det_hold sum_pr amp_pr settle_low vdd 0 bb_fbnet
 
+* a second feedback network with its det driven and amp held, for Cin; each AC current flows from sum into its sense source
+bdet_cin det_cin 0 v = 0.7 + v(diff)
+bamp_cin amp_cin 0 v = v(vcm)
+vsense_cin sum_cin sum_hold dc 0
+xfb_cin det_cin sum_cin amp_cin settle_low vdd 0 bb_fbnet
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -48,6 +54,8 @@ print restore_zero
 alter vdiff dc = $&restore_zero
 ac dec 40 10 10meg
 let gm = i(vsense)
-wrdata restore_ac.txt gm
+let feedback = i(vsense_pr)
+let coupling = i(vsense_cin)
+wrdata restore_ac.txt gm feedback coupling
 .endc
 .end
