@@ -19,11 +19,11 @@ set_max_fanout 16 [current_design]
 
 # count port delays from the mean clock arrival at the registers
 set outside [at_mean_arrival clk]
-set synchronous [get_ports {rst_n pattern[*] max_errors[*]}]
-set asynchronous [get_ports {rx_data field clear}]
+set synchronous [get_ports {rst_n clear pattern[*] max_errors[*]}]
+set asynchronous [get_ports {rx_data field}]
 
-# The configuration and the reset come from registers on clk elsewhere on the chip. They change
-# no earlier than the clock edge and are given half the period to reach the ports.
+# The configuration, clear and the reset come from registers on clk elsewhere on the chip.
+# They change no earlier than the clock edge and are given half the period to reach the ports.
 set_input_delay {*}$outside -max 295 $synchronous
 set_input_delay {*}$outside -min 0 $synchronous
 
@@ -32,9 +32,8 @@ set_input_delay {*}$outside -min 0 $synchronous
 set_output_delay {*}$outside -max 295 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# rx_data and field come from the analog receiver and clear from outside the clock domain, so each
-# must enter a two-flop synchroniser. Only the wire to the first flop is bounded (10 ns), and hold is
-# not checked.
+# rx_data and field come from the analog receiver, so each enters a two-flop synchroniser.
+# Only the wire to the first flop is bounded (10 ns), and hold is not checked.
 set_input_delay 0 -clock clk $asynchronous
 set_max_delay 10 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
