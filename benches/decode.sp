@@ -30,7 +30,7 @@ xload_data rx_data 0 0 vdd vdd rx_data_b sky130_fd_sc_hd__inv_1
 xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(rf_in) v(rx_data) v(field) v(xrx.det) v(xrx.amp) v(xrx.vcm) v(xrx.vth) i(vsup)
+save v(vdd) v(rf_in) v(rx_data) v(field) v(xrx.settle) v(xrx.det) v(xrx.amp) v(xrx.vcm) v(xrx.vth) i(vsup)
 tran 2n 250u 0 2n
 
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
@@ -129,6 +129,6 @@ echo sent 0111101000010110 as hex 7a16, received word $&word in decimal from $&m
 * write the datasheet's waveforms into the run folder
 set wr_singlescale
 set wr_vecnames
-wrdata decode_waves.txt v(xrx.det) v(xrx.amp) v(xrx.vcm) v(xrx.vth) v(rx_data) v(field)
+wrdata decode_waves.txt v(xrx.det) v(xrx.amp) v(xrx.vcm) v(xrx.vth) v(rx_data) v(field) v(xrx.settle) v(vdd)
 .endc
 .end

@@ -110,6 +110,7 @@ def plot_decode(plt, waves, out):
     axes[1].legend(loc="upper right", fontsize=7, ncol=3)
     axes[2].plot(time_us, waves["v(rx_data)"], lw=0.8, label="rx_data", color="black")
     axes[2].plot(time_us, waves["v(field)"], lw=0.8, ls="--", label="field", color="tab:orange")
+    axes[2].plot(time_us, waves["v(xrx.settle)"], lw=0.8, ls=":", label="settle", color="tab:purple")
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (us)")
     axes[2].legend(loc="center right", fontsize=7)
