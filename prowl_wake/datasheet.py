@@ -145,7 +145,9 @@ def plot_threshold(plt, errors, out):
     axes.hist(errors, bins=24, color="tab:blue", alpha=0.8)
     for edge in (mean - 3 * sigma, mean + 3 * sigma):
         axes.axvline(edge, color="tab:red", lw=1, ls="--")
-    axes.set_xlabel("threshold error at det (mV)")
+    for limit in (-2, 2):
+        axes.axvline(limit, color="black", lw=1)
+    axes.set_xlabel("threshold error at det (mV); dashed: mean -+ 3 sigma, solid: limit")
     axes.set_ylabel("samples")
     axes.set_title(f"{len(errors)} mismatch samples at tt, extracted rx_core: mean {mean:.3f} mV, "
                    f"sigma {sigma:.3f} mV", fontsize=9)
