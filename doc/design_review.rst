@@ -26,7 +26,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - The reconstruction of H from H-infinity, T and Tn is an identity, so it passes a reversed injection (T of 0.497 at 180 degrees, error 6e-15 dB).
      - serious
      - The extractor fails unless T is real and positive within 10 degrees at the lowest frequency and crosses unity. H is compared with a separate run of the top without the probe.
-     - ``tests/test_gft.py``: ez and jz reversed in each known-answer circuit must fail. The planted fault that reverses jz in the gft deck is not built yet.
+     - ``tests/test_gft.py``: ez and jz reversed in each known-answer circuit must fail. The planted fault ``gft_jz_reversed`` turns jz round in the gft deck and must fail ``loop_stability``: the extractor then refuses T, which it reads at 180 degrees at 1 mHz.
    * - 4
      - Taking the phase of T as 0 degrees in the band adds about 90 degrees: a loop with a true margin of 52.6 degrees reads 143.
      - serious
@@ -60,8 +60,8 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
    * - 10
      - The correlator wakes with no modulation: on carrier loss ``amp`` rails and the register walks to 0x0000, so pattern 0xFF00 with ``max_errors`` = 0 matches.
      - moderate
-     - The correlator arms only after 16 bits since reset or ``clear`` with ``field`` high.
-     - Comes with the correlator and its logic bench (listed in ``signoff/pending``).
+     - The correlator arms only after 16 bits since reset, ``clear`` or the rise of ``field``. While ``field`` is low, its register and arming count are held clear by a reset asserted asynchronously, because the clock stops with the carrier, and released through a two-flop synchroniser. The datasheet states that a pattern must differ from every step word by more than ``max_errors``.
+     - The ``logic`` bench, row ``logic_bench``: streams from the model at its block-run parameters at tt through carrier arrival, 1 ms idle, carrier loss and a modulated run soon after the carrier returns, with 0xFF00, 0x00FF, 0xFFF0, 0x0FFF, 0xFFFE and 0x8000 at every ``max_errors``. The planted fault ``field_reset_dropped`` resets the register from ``rst_n`` alone and must fail it.
    * - 11
      - The low-pass budget claimed that edges settle within a tenth of a bit; at 250 kHz an edge reaches only 77 % in 0.94 us.
      - minor
@@ -136,7 +136,7 @@ A second reading of the plan found four more cases. Each is entered here as it h
      - The correlator stays armed through a loss of field; twelve 0s read during a carrier gap and four 1s after it match a pattern of twelve 0s and four 1s, and a stopped ``clk`` joins bits from before and after the gap.
      - serious
      - The correlator must clear its shift register and arming count asynchronously while ``field`` is low, and release them through a synchroniser.
-     - The correlator is not built; the rule and a carrier gap in its logic testbench are listed in ``signoff/pending`` as ``wake_corr_field_loss``.
+     - The ``logic`` bench streams a carrier gap in the middle of the pattern, and the fault ``field_reset_dropped`` must fail ``logic_bench``.
 
 
 Review of the first whole receiver
