@@ -130,6 +130,49 @@ These run outside CI, each at the three corners, because they simulate more than
 
 These figures come from the runs of the power-up work on the netlists of these results with the schematic of rx_core (and its estimated wire loads) and ngspice's default vntol, before the drawn core and the tighter tolerance were merged. They were not repeated on the final netlists. With the carrier on through the 1 ms ramp, the hold does not wait for a steady supply. At ss_cold settle lets go at 739 us, `amp` stays above `vth`, and the watchdog resets the stage only 27 us before the pattern, which still decodes. This is listed in `signoff/pending` as `settle_ramp_carrier`.
 
+## Wake-pattern correlator
+
+`rtl/wake_corr.sv` raises `wake` when a programmed 16-bit pattern arrives on `rx_data`. Its clock is the carrier divided by 8 (1.695 MHz, 16 clocks a bit at 106 kb/s), so the clock stops whenever the carrier does.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | 1.695 MHz, the 13.56 MHz carrier divided by 8 |
+| `rst_n` | in | Asynchronous reset, active low |
+| `rx_data` | in | The receiver's bit stream, asynchronous to `clk`, 1 for the unmodulated carrier |
+| `field` | in | Carrier present, asynchronous |
+| `pattern[15:0]` | in | The wake pattern, first bit received in bit 15 |
+| `max_errors[1:0]` | in | The largest Hamming distance that still wakes |
+| `clear` | in | Synchronous to `clk`; clears `wake` and restarts the arming count |
+| `wake` | out | The pattern has arrived, a level held until `clear` or `rst_n` |
+| `bit` | out | The last recovered bit |
+| `bit_valid` | out | One clock pulse for each recovered bit |
+
+`rx_data` passes a two-flop synchroniser. A bit counter restarts on every edge and samples the stream 8 clocks later, at the bit centre, and then every 16 clocks until the next edge. Each sample pulses `bit_valid` and is shifted into a 16-bit register. `wake` is set when the register is within `max_errors` of `pattern` and the correlator is armed, and it stays set until `clear`. `pattern` and `max_errors` must be steady while in use.
+
+The correlator arms once 16 bits have been shifted in since reset, since the last `clear` or since `field` rose, so the register then holds only bits received with the carrier present. While `field` is low, the register and the arming count are held clear. Their reset is asserted asynchronously, because the clock stops with the carrier, and it is released two clock edges after `field` rises. A pattern must differ by more than `max_errors` from every step word (1...10...0 or 0...01...1, such as 0xFF00, 0x00FF, 0xFFFE and 0xFFFF), because a carrier that arrives, idles or is lost shifts such words in. `bit` is a SystemVerilog keyword, so the RTL declares the port as the escaped identifier `\bit `, and an instance connects it as `.\bit (net)`.
+
+The `logic` bench writes 50 streams of `rx_data`, `field` and the carrier from the behavioural model at 300 mVpk and 10 % index with noise, with the model's parameters from its own block runs at tt. They hold the pattern exactly and one to four bits off at every `max_errors`, a carrier gap in the middle of the pattern, the step words 0xFF00, 0x00FF, 0xFFF0, 0x0FFF, 0xFFFE and 0x8000 at every `max_errors` through carrier arrival, 1 ms of idle, carrier loss and a modulated run soon after the carrier returns, `clear` inside a repeated pattern, and 200 bits of random data. An Icarus testbench (`benches/wake_corr_tb.sv`) drives the correlator from each stream with the clock stopped while the carrier is off, predicts `wake` from the sent bits and the arming rule, checks `wake` and every recovered bit, and prints `failures`. The reset test (`benches/wake_corr_reset_tb.sv`) drives every input from X, asserts `rst_n`, and counts the outputs that are X or Z afterwards. The planted fault `field_reset_dropped` resets the register and count from `rst_n` alone, and must fail `logic_bench`.
+
+## The correlator's layout
+
+`flow/run.sh` takes wake_corr from `rtl/wake_corr.sv` through the stock OpenROAD-flow-scripts flow for sky130hd (`$FLOW_HOME`), with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. Yosys reads the SystemVerilog with its built-in slang frontend. The flow repairs timing at a slow and a fast corner together, and again after the clock tree is built (`flow/post_cts.tcl`), because the port delays count from the mean clock arrival at the registers. The script then checks the final GDS with the platform's KLayout DRC deck, and times the routed layout once at each corner, with only that corner's Liberty loaded, parasitics extracted by OpenRCX with that corner's rules, and a derate of 5 % early and late on cells and nets.
+
+| Corner | Liberty | Extraction | Checked for |
+|---|---|---|---|
+| slow | ss, 100 C, 1.60 V | max | setup, recovery |
+| fast | ff, -40 C, 1.95 V | min | hold, removal |
+
+The kit has no Liberty at 1.62 or 1.98 V. The fast corner's 1.95 V is 30 mV below the highest supply, which is not timed.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| `clk` | 590 ns (1.695 MHz), driven by a clkbuf_2 | The carrier divided by eight |
+| `rst_n`, `clear`, `pattern`, `max_errors` | Input delay 0 to 295 ns | Driven by registers on `clk` elsewhere on the chip |
+| `rx_data`, `field` | At most 10 ns to the first register, no hold check | Asynchronous to `clk`, each enters a two-flop synchroniser |
+| `wake`, `bit`, `bit_valid` | Output delay 0 to 295 ns | Read by registers on `clk` elsewhere on the chip |
+
+You can run the flow alone with `flow/run.sh FOLDER`. It writes the build to `FOLDER/orfs` (by default `build/flow/orfs`), and the layout picture to `reports/sky130hd/wake_corr/base/final_all.webp.png` there. The flow's `make lvs` fails as installed and is not run, so the correlator's layout has no LVS.
+
 ## Using it
 
 Install the tools listed below, then run one of:
@@ -201,6 +244,10 @@ At ss_cold with gmin at 1e-15 only femtoampere conductances remain at `sum`, so 
 | Python 3 with `venv`, NumPy and pytest | The GFT extractor, the demo and the tests; `make` installs NumPy and pytest from PyPI into `build/venv` |
 | KLayout's Python module (in `$PYTHON_EXE`) | The layout picture |
 | GNU make, patch | The build, and the planted faults that signoff applies to a copy |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | The correlator's testbench and reset test |
+| Yosys 0.69 | Synthesises wake_corr, reading SystemVerilog with its built-in slang frontend |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | Floorplan, placement, clock tree, routing, extraction and timing of wake_corr |
+| KLayout 0.30 | Writes wake_corr's GDS and checks it with the platform's DRC deck |
 
 ## Files
 
@@ -208,8 +255,10 @@ At ss_cold with gmin at 1e-15 only femtoampere conductances remain at `sum`, so 
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the levels `rx_core` and `prowl_wake_rx`. `rx_core.spice` includes `bb_ota.spice` and `slicer.spice`, which is how LVS reads the drawn core's schematic |
 | `layout/` | `rx_core.tcl`, the Magic script that draws rx_core, and `render.py`, which draws its picture |
-| `benches/` | ngspice testbenches and the configurations of the runs outside CI; `stimulus.py` types out the bit stimuli of history and modulated_run (`*_stimulus.spice`, generated, do not edit) |
-| `prowl_wake/` | The GFT extractor and the demo report |
-| `tests/` | pytest tests of the extractor on small decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice testbenches, the model's block decks in `benches/model/`, the correlator's SystemVerilog testbenches and `logic.sh`, and the configurations of the runs outside CI; `stimulus.py` types out the bit stimuli of history and modulated_run (`*_stimulus.spice`, generated, do not edit) |
+| `prowl_wake/` | The GFT extractor, the behavioural model with its benches, the correlator's stream writer, the flow's report reader, the datasheet's plots and the demo report |
+| `rtl/` | `wake_corr.sv`, the wake-pattern correlator |
+| `flow/` | `run.sh`, which takes wake_corr through the stock OpenROAD flow, with its settings, constraints, repair after the clock tree and routed timing |
+| `tests/` | pytest tests of the extractor, the model, the correlator's testbench, the flow's report reader and the datasheet's inputs, on cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The receiver's configuration, the locked limits, the drawn core's configuration `rx_core.toml`, and the pending list |
-| `doc/` | The design review, a note on each design failure, and the layout picture |
+| `doc/` | The datasheet with its plots, the design review, a note on each design failure, and the layout picture |
