@@ -83,24 +83,21 @@ The schematic lies at the budget rather than inside it. Enlarging the slicer's t
 
 CI runs the three corners of the specification. `make crossings` also runs each block's shortest testbench, and decode, at the crossings that the ranges allow, outside CI: slow transistors at 85 C (ss_hot, 1.62 V), fast transistors at 85 C and 1.62 V (ff_hot_low), and passives against transistors (ss_cold_rc_low with resistors and capacitors low, ff_hot_rc_high with them high).
 
-The first table comes from `make crossings` on the netlists of these results (extracted rx_core). Its decode runs, and the restore loop at three of the corners, were stopped for time on a busy machine and gave no figure, so decode at the crossings is shown from an earlier run of `make crossings` (second table), on the netlists of commit 616611c: the schematic of rx_core with its estimated wire loads, the first power-up logic of settle_ctl without the watchdog, a restore pair of w=12 nf=3 l=6 with a mirror of l=2, and ngspice's default vntol.
+Every figure below comes from the netlists of these results (extracted rx_core): start-up, the GFT margin and the detector gain from `make crossings`, and decode, the restore loop and the nominal threshold from `signoff sim benches/crossings.toml` runs of those testbenches alone at the four crossings, after the decode runs of `make crossings` had been stopped at the 30-minute limit on a busy machine (the crossing configuration now triples its limits).
 
 | Figure | ss_hot | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|
 | Start-up time, worst of the three starts | 7.0 us | 7.0 us | 7.1 us | 5.7 us |
 | GFT phase margin of T, crossing | 85.6 deg, 228 kHz | 83.3 deg, 293 kHz | 85.4 deg, 310 kHz | 88.0 deg, 219 kHz |
-| Restore loop margin, crossing | 67.0 deg, 9.9 kHz | not run | not run | not run |
+| Restore loop margin, crossing | 67.0 deg, 9.9 kHz | 60.5 deg, 19.9 kHz | 65.2 deg, 15.7 kHz | 66.1 deg, 12.5 kHz |
 | Detector step gain at 300 and 245 mVpk | 0.744, 0.724 | 0.747, 0.728 | 0.771, 0.756 | 0.757, 0.738 |
+| decode: bit errors, smallest margin | 0, 110.5 mV | 0, 110.8 mV | 0, 129.3 mV | 0, 141.8 mV |
+| decode: supply current, idle and receiving | 9.6, 10.0 uA | 12.4, 12.5 uA | 10.2, 10.5 uA | 9.4, 9.8 uA |
+| decode: chain delay | 1.75 us | 1.43 us | 1.36 us | 2.15 us |
+| decode: `amp` less `vcm` at 24 us, before the pattern and at the end | 0.5, -1.8, 40.9 mV | 0.1, 0.2, 18.5 mV | -0.4, 0.7, 17.0 mV | 1.0, -8.2, 6.3 mV |
+| Threshold error at `det`, nominal, and hysteresis at `amp` | 0.15 mV, 90.9 mV | -0.40 mV, 92.3 mV | 0.23 mV, 93.1 mV | -0.53 mV, 116.7 mV |
 
-| Figure, commit 616611c | ss_hot | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
-|---|---|---|---|---|
-| decode: bit errors, smallest margin | 0, 127.8 mV | 0, 122.9 mV | 0, 134.0 mV | 0, 153.3 mV |
-| decode: supply current, idle and receiving | 9.5, 9.7 uA | 12.0, 12.0 uA | 9.5, 10.3 uA | 9.1, 9.3 uA |
-| decode: chain delay | 1.65 us | 1.34 us | 1.24 us | 1.97 us |
-| Restore loop margin, crossing | 70.2 deg, 9.5 kHz | 63.6 deg, 19.1 kHz | 67.5 deg, 16.1 kHz | 69.4 deg, 11.8 kHz |
-| Threshold error at `det`, nominal | 0.42 mV | -0.05 mV | 0.65 mV | -0.39 mV |
-
-No block stopped working and no row was missed at a crossing, so no crossing corner was added to CI. The detector's step gain comes closest to its budget of 0.72, at 0.724 for 245 mVpk at ss_hot.
+No block stopped working and no row was missed at a crossing, so no crossing corner was added to CI. The detector's step gain comes closest to its budget of 0.72, at 0.724 for 245 mVpk at ss_hot. In the decode waveforms of the four runs (written by the testbench into its run folder), `amp` dips up to about 120 mV below `vcm` after each modulated bit and the restore brings it back within about 20 us, and every bit lies on its side of the trip points. At ss_hot `amp` is still 41 mV above `vcm` 23 us after the last modulated bit, and the smallest margin there is 110.5 mV.
 
 ## Loops with the restore active
 
