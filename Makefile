@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus model-sweep
+.PHONY: datasheet install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus model-sweep
 
 install: $(VENV)/installed
 
@@ -97,6 +97,13 @@ decode-mismatch: install layout
 model-sweep: install layout
 	@signoff sim benches/model_sweep.toml model_sweep --corner $(LONG_CORNERS) -j $(LONG_JOBS) --out build/signoff/model_sweep > build/model_sweep.log 2>&1; \
 	status=$$?; cat build/model_sweep.log; exit $$status
+
+# redraw the datasheet's plots from the CI run, the 300-sample threshold run and the model's sweep
+DATASHEET_CI ?= build/signoff/prowl_wake
+datasheet: install layout-png
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements-datasheet.txt
+	python3 -m prowl_wake.datasheet --ci $(DATASHEET_CI) --threshold build/signoff/threshold_300 \
+		--sweep build/model_sweep --out doc
 
 # retype the bit stimuli of history and modulated_run after editing benches/stimulus.py
 stimulus:

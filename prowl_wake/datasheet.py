@@ -1,6 +1,7 @@
 """Datasheet plots"""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -71,23 +72,22 @@ def threshold_samples(bench_folder):
     return np.array(errors)
 
 
-def read_sweep(path):
-    """Rows of the model's bit-error sweep: corner, coil_vpk, mod_index, bits, bit_errors."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
+def read_sweep(folder):
+    """Rows of the model's bit-error sweep, one CORNER.json a corner: corner, coil_vpk, mod_index, bits, bit_errors."""
     rows = []
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:5] != ["corner", "coil_vpk", "mod_index", "bits", "bit_errors"]:
-        raise DatasheetError(f"{path}: header is not corner,coil_vpk,mod_index,bits,bit_errors")
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for corner in CORNERS:
+        path = Path(folder) / f"{corner}.json"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
         try:
-            rows.append((fields[0], float(fields[1]), float(fields[2]), int(fields[3]), int(fields[4])))
-        except (IndexError, ValueError):
-            raise DatasheetError(f"{path}:{number}: unreadable row {line!r}") from None
-    if not rows:
-        raise DatasheetError(f"{path}: no rows")
+            points = json.loads(path.read_text())
+            for point in points:
+                rows.append((str(point["corner"]), float(point["amplitude_v"]), float(point["index"]),
+                             int(point["bits"]), int(point["bit_errors"])))
+        except (ValueError, KeyError, TypeError) as error:
+            raise DatasheetError(f"{path}: unreadable sweep: {error}") from None
+        if not points:
+            raise DatasheetError(f"{path}: no points")
     return rows
 
 
@@ -181,7 +181,7 @@ def main(argv=None):
                                      description="Draw the datasheet's plots from the runs.")
     parser.add_argument("--ci", type=Path, required=True, help="folder of signoff run signoff/prowl_wake.toml")
     parser.add_argument("--threshold", type=Path, required=True, help="folder of the 300-sample threshold run")
-    parser.add_argument("--sweep", type=Path, required=True, help="CSV of the model's bit-error sweep")
+    parser.add_argument("--sweep", type=Path, required=True, help="folder of the model's bit-error sweep (make model-sweep)")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
 

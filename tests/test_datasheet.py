@@ -1,5 +1,7 @@
 """Datasheet input tests"""
 
+import json
+
 import numpy as np
 import pytest
 
@@ -54,13 +56,23 @@ def test_threshold_sample_without_figure_fails(tmp_path):
         datasheet.threshold_samples(tmp_path)
 
 
+def write_sweep(folder, point):
+    for corner in datasheet.CORNERS:
+        entry = dict(point, corner=corner)
+        (folder / f"{corner}.json").write_text(json.dumps([entry]))
+
+
 def test_sweep_rows_and_bad_sweeps(tmp_path):
-    path = tmp_path / "sweep.csv"
-    path.write_text("corner,coil_vpk,mod_index,bits,bit_errors\ntt,0.3,0.05,1000000,3\n")
-    assert datasheet.read_sweep(path) == [("tt", 0.3, 0.05, 1000000, 3)]
-    path.write_text("corner,coil_vpk,mod_index,bits,bit_errors\ntt,0.3,five,1000,3\n")
+    write_sweep(tmp_path, {"amplitude_v": 0.3, "index": 0.05, "thr": "00", "bit_errors": 3, "bits": 83333})
+    rows = datasheet.read_sweep(tmp_path)
+    assert rows[0] == ("tt", 0.3, 0.05, 83333, 3)
+    assert [row[0] for row in rows] == ["tt", "ss_cold", "ff_hot"]
+    write_sweep(tmp_path, {"amplitude_v": 0.3, "index": "five", "bit_errors": 3, "bits": 1000})
     with pytest.raises(DatasheetError):
-        datasheet.read_sweep(path)
-    path.write_text("coil_vpk,corner,mod_index,bits,bit_errors\n0.3,tt,0.05,1000,3\n")
+        datasheet.read_sweep(tmp_path)
+    write_sweep(tmp_path, {"amplitude_v": 0.3, "index": 0.05, "bits": 1000})
     with pytest.raises(DatasheetError):
-        datasheet.read_sweep(path)
+        datasheet.read_sweep(tmp_path)
+    (tmp_path / "ff_hot.json").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.read_sweep(tmp_path)
