@@ -9,7 +9,6 @@ FCARRIER = 13.56e6
 BIT_TIME = 128 / FCARRIER
 CLOCK = FCARRIER / 8
 STEP = 2 / FCARRIER
-STEPS_PER_BIT = 64
 QCOIL = 20
 COIL_TAU = 2 * QCOIL / (2 * math.pi * FCARRIER)
 THRESHOLD_CODES = ("00", "01", "10", "11")
@@ -141,7 +140,7 @@ def design_parameters(corner="tt"):
 
 
 def check(parameters):
-    """Refuse parameters that no block run of a working receiver can give."""
+    """Refuse parameters that the model cannot step."""
     for item in fields(parameters):
         value = getattr(parameters, item.name)
         if isinstance(value, float) and not math.isfinite(value):
