@@ -21,7 +21,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - The carrier's arrival drives ``amp`` into the rail, and a pseudo-resistor alone leaves about 0.5 V of it 50 us later at ss_cold.
      - serious
      - settle_ctl closes a switch across Cf from power-up until ``ready`` plus a hold, and for 10 to 20 us after the carrier arrives; ``field`` is an output.
-     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner; ``history`` opens the switch a whole step away from rest and must still decode. ``make idle-long`` runs 1 ms of idle before the carrier at the three corners, outside CI. The model's idle-length sweep comes with the model (listed in ``signoff/pending``).
+     - ``decode`` prints ``baseline_mv`` (``amp`` less ``vcm``) at 74 us and at the end, at every corner; ``history`` opens the switch a whole step away from rest and must still decode. ``make idle-long`` runs 1 ms of idle before the carrier at the three corners, outside CI. The ``model_ber`` bench sweeps the idle before the first carrier from 30 us to 1 ms at every corner, in the model.
    * - 3
      - The reconstruction of H from H-infinity, T and Tn is an identity, so it passes a reversed injection (T of 0.497 at 180 degrees, error 6e-15 dB).
      - serious
@@ -56,7 +56,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - A detector conversion gain of 0.8 is at the native follower's ceiling (0.72 to 0.74 below L = 0.6 um).
      - moderate
      - Budget 0.72; nfet_03v3_nvt with 0.6 <= L <= 0.908 um; coupling capacitor at least 50 times the gate node; Voff sized from the smallest step.
-     - ``detector`` runs env_det inside the top at 300 and 245 mVpk at every corner and prints ``det_step_gain``, the step at ``det`` over the coil's step, held to the budget's 0.72 by the project's row ``detector_gain``: 0.754 to 0.786 (steps of 41.3 to 42.4 mV at 300 mVpk, 10 %). The model's use of the gain comes with the model.
+     - ``detector`` runs env_det inside the top at 300 and 245 mVpk at every corner and prints ``det_step_gain``, the step at ``det`` over the coil's step, held to the budget's 0.72 by the project's row ``detector_gain``: 0.754 to 0.786 (steps of 41.3 to 42.4 mV at 300 mVpk, 10 %). The model takes the gain from its own detector block run at each corner.
    * - 10
      - The correlator wakes with no modulation: on carrier loss ``amp`` rails and the register walks to 0x0000, so pattern 0xFF00 with ``max_errors`` = 0 matches.
      - moderate
@@ -121,7 +121,7 @@ A second reading of the plan found four more cases. Each is entered here as it h
      - An AC-coupled baseline shifts with the data: after twelve modulated bits the next isolated modulated bit can stay under the upper trip point, and a long balanced stream settles the modulated level at about S/2, which is Voff itself.
      - serious
      - bb_restore holds the unmodulated level at ``vcm`` while the carrier is present, so the data history no longer moves the baseline.
-     - ``history``: the switch opens a whole step from rest, then twelve modulated bits, one unmodulated, one modulated and a 48-bit balanced stream, at every corner (row ``baseline_recovery``). The model's long balanced stream comes with the model.
+     - ``history``: the switch opens a whole step from rest, then twelve modulated bits, one unmodulated, one modulated and a 48-bit balanced stream, at every corner (row ``baseline_recovery``). The ``model_ber`` bench runs a long balanced stream with runs of 12 modulated bits through the model at every corner.
    * - S2
      - After the single settle, a slow rise or fall of carrier amplitude (70 mV at ``det`` over 20 ms) moves ``amp`` by several hundred millivolts, and the pseudo-resistor cannot follow, so every bit reads the same.
      - serious
@@ -182,7 +182,7 @@ The receiver as first built, with bb_restore, was reviewed by reading every cell
      - The planned model cannot reach the chain gain of the receiving state, where the restore makes the stage a high-pass near 10 to 20 kHz.
      - serious
      - The model must carry the restore from a block run, and ``model_agreement`` is judged in the receiving state.
-     - Comes with the model (listed in ``signoff/pending``).
+     - Rows ``model_agreement`` (restore active) and ``model_agreement_parked`` in the ``model`` bench, within 1 dB at every corner. In that bench the restore lowers the transistors' 10 kHz chain gain by 3.16, 0.95 and 6.25 dB at tt, ss_cold and ff_hot, and the model, with the restore's gm, static curve, pole and Cf from its block run, gives 3.16, 0.71 and 6.22 dB.
    * - 18
      - The restore raises the supply's coupling into ``amp`` at 100 kHz from -11.5 dB to +2.9 dB.
      - moderate
