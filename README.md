@@ -127,6 +127,41 @@ These run outside CI, each at the three corners, because they simulate more than
 
 These figures come from the runs of the power-up work on the netlists of these results with the schematic of rx_core (and its estimated wire loads) and ngspice's default vntol, before the drawn core and the tighter tolerance were merged. They were not repeated on the final netlists. With the carrier on through the 1 ms ramp, the hold does not wait for a steady supply. At ss_cold settle lets go at 739 us, `amp` stays above `vth`, and the watchdog resets the stage only 27 us before the pattern, which still decodes. This is listed in `signoff/pending` as `settle_ramp_carrier`.
 
+## Behavioural model
+
+`prowl_wake/model.py` models the receiver from the coil's envelope to `rx_data` and `field`. It steps the chain every two carrier periods (147.5 ns, 64 steps a bit), which resolves the stage's closed-loop corner. The coil, the detector, the stage's low-pass and the restore's internal pole are first-order sections. The slicer, the decision-directed restore and settle_ctl (hold, one-shot, `field`, watchdog) are stepped one sample at a time. It runs about 10,000 bits/s on one core.
+
+The model takes its parameters from block runs at the corner being judged, which the `model` and `model_ber` testbenches make through signoff's header and netlist (schematic blocks with the extracted rx_core):
+
+| Block run | What the model takes from it |
+|---|---|
+| `benches/model/detector.sp`, the receiver through the coil | Detector step gain at 300 mVpk and 10 %, rise, fall and droop, carrier ripple, end of the power-up hold, one-shot length |
+| `benches/model/ota.sp` | Open-loop gain and unity-gain frequency loaded by Cf and the slicer, input capacitance, `amp`'s rails |
+| `benches/model/restore.sp`, `sum` held at `vcm` | The restore's static current against `amp` less `vcm`, its slope (gm), offset, limits and internal pole, Cf and Cin, and the pseudo-resistor's conductance |
+| `benches/model/slicer.sp` | Trip points about `vth` at `hys` = `10`, decision delay, Voff at `thr` = `10` and `00` |
+| `benches/model/noise.sp` | Output noise at `amp` without carrier, 1 kHz to 10 MHz, applied as a seeded white sequence at `det` |
+
+The noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The carrier thresholds of settle_ctl and its watchdog count (181 us) are design values of the cell, and Voff at `thr` = `01` and `11` is interpolated between the two measured codes.
+
+The `model` testbench compares the chain gain at 10 kHz, from the envelope at `rf_in` to `amp`, with a transient of the receiver through the coil at 300 mVpk and 2 % sinusoidal modulation, small enough that `rx_data` stays 1 (the testbench fails otherwise). The restore is active over the first fit, from 100 to 200 us, and the testbench then parks it through its `field` input for the second fit, from 210 to 310 us. Each state is fitted over one whole period, with the tone's harmonics. The row `model_agreement` holds the receiving state and the project's row `model_agreement_parked` the parked one, each to 1 dB.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Chain gain, restore active, transistors and model | 14.59, 14.46 dB | 16.87, 16.92 dB | 11.34, 11.26 dB |
+| Chain gain, restore parked, transistors and model | 17.75, 17.62 dB | 17.83, 17.63 dB | 17.59, 17.48 dB |
+| Restore gm, corner, pole | 14.3 nS, 15.2 kHz, 32.7 kHz | 10.9 nS, 10.1 kHz, 28.0 kHz | 18.2 nS, 22.2 kHz, 37.4 kHz |
+| Cf | 150.3 fF | 171.1 fF | 130.8 fF |
+| Noise at `det` (white estimate), at `amp` | 560 nV/rtHz, 3.48 mV | 489 nV/rtHz, 2.76 mV | 652 nV/rtHz, 4.40 mV |
+| `model_ber`: smallest margin at 10 % (thr = 10) and at 5 % (thr = 00) | 145, 44 mV | 154, 54 mV | 137, 38 mV |
+
+These figures come from `signoff sim signoff/prowl_wake.toml model` and `model_ber` at the three corners on commit a20d569, whose circuits and testbenches are those of these results. The bit errors of both benches are in the results table above.
+
+Each `model_ber` record holds 10,000 bits with noise: an idle of 30 us to 1 ms before the first carrier, carrier arrival, a balanced stream with runs of 12 modulated bits, and a 150 us carrier gap. The row `model_5pct` is locked without a `thr` code, so the bench uses `thr` = `00` at 5 %, as the pin table advises, and says so. `make model-sweep` runs 10^6 bits at each corner over 250, 300 and 400 mVpk and 4, 5, 7 and 10 % index (83,336 bits a point) into `build/model_sweep/`. On commit a20d569 only 250 mVpk at 4 % showed bit errors: 23,328, 6,577 and 75,939 of 83,336 at tt, ss_cold and ff_hot. Every other point gave none, and at 300 mVpk and 4 % the smallest margins were 9.6, 18.6 and 0.7 mV.
+
+The planted fault `restore_pair_swapped` swaps the gates of bb_restore's input pair, a slip that turns the restore's feedback round. The model's `restore_gm_ns` then reads -14.3, -10.8 and -18.1 nS, and `model_ber_10pct` fails with 5,736, 5,670 and 6,367 errors in 10,000 bits (scratch copy with the patch applied, `signoff sim`).
+
+To drive the correlator's testbench, call `model.receive(bits, bursts, parameters, seed)`. It returns `rx_data` and `field` sampled at fc/8 from power-up. `model.parameters_for_caller()` runs the block runs when signoff names a corner, and otherwise returns the design values, marked as such.
+
 ## Wake-pattern correlator
 
 `rtl/wake_corr.sv` raises `wake` when a programmed 16-bit pattern arrives on `rx_data`. Its clock is the carrier divided by 8 (1.695 MHz, 16 clocks a bit at 106 kb/s), so the clock stops whenever the carrier does.
@@ -185,6 +220,8 @@ Install the tools listed below, then run one of:
 | `make decode-mismatch` | Decode at tt over 30 mismatch samples |
 | `make decode-ramp`, `make ramp-idle`, `make idle-long` | The long runs above, at the three corners |
 | `make gmin` | gft at default gmin and at 1e-15 at ss_cold and ss with 85 C, and the main loop with the restore active at four corners |
+| `make model-sweep` | The model's bit errors against index and amplitude, 10^6 bits at each corner, into `build/model_sweep/` |
+| `make datasheet` | Redraws the datasheet's plots in `doc/` from the CI run in `build/signoff/prowl_wake` (or `DATASHEET_CI`), `make threshold-300` and `make model-sweep`; installs matplotlib into `build/venv` |
 | `make stimulus` | Retypes the bit stimuli of the history and modulated_run testbenches after an edit of `benches/stimulus.py` |
 
 `.ci/run` installs what it needs and calls `make test`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff's verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
