@@ -157,20 +157,27 @@ def plot_threshold(plt, errors, out):
 
 
 def plot_ber(plt, rows, out):
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    amplitude = 0.3
-    for corner in CORNERS:
-        points = sorted((index, errors, bits) for name, vpk, index, bits, errors in rows
-                        if name == corner and math.isclose(vpk, amplitude))
-        if not points:
-            continue
-        index = np.array([point[0] for point in points]) * 100
-        rate = np.array([max(point[1], 0.5) / point[2] for point in points])
-        axes.semilogy(index, rate, marker="o", lw=1, label=corner)
-    axes.set_xlabel("modulation index (%)")
-    axes.set_ylabel("bit-error rate (0 errors drawn at 0.5)")
-    axes.set_title(f"bit-error rate at {amplitude * 1000:.0f} mVpk, behavioural model", fontsize=9)
-    axes.legend(fontsize=7)
+    figure, axes = plt.subplots(1, len(CORNERS), sharey=True, figsize=(8, 3.2))
+    amplitudes = sorted({vpk for _, vpk, _, _, _ in rows})
+    for axis, corner in zip(axes, CORNERS):
+        for number, amplitude in enumerate(amplitudes):
+            points = sorted((index, errors, bits) for name, vpk, index, bits, errors in rows
+                            if name == corner and math.isclose(vpk, amplitude))
+            if not points:
+                continue
+            index = np.array([point[0] for point in points]) * 100
+            errors = np.array([point[1] for point in points])
+            bits = np.array([point[2] for point in points])
+            rate = np.where(errors > 0, errors, 1) / bits
+            colour = f"C{number}"
+            axis.semilogy(index, rate, lw=1, color=colour, label=f"{amplitude * 1000:.0f} mVpk")
+            axis.semilogy(index[errors > 0], rate[errors > 0], "o", color=colour)
+            axis.semilogy(index[errors == 0], rate[errors == 0], "o", mfc="none", color=colour)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("modulation index (%)")
+    axes[0].set_ylabel("bit-error rate")
+    axes[0].legend(fontsize=7)
+    figure.suptitle("behavioural model, hollow: no error, drawn at 1 / bits", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
