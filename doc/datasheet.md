@@ -78,7 +78,7 @@ Every figure is given over the three corners of the specification: tt (1.8 V, 27
 | Threshold error at `det`, mean and sigma over 300 mismatch samples, untrimmed | | -0.219, 0.389 | | mV | extracted core, tt only | threshold |
 | Watchdog, modulated reading before the stage is reset | 184 | 204 | 225 | us | extracted core | lockup |
 
-The chain gain from the envelope at `rf_in` to `amp` at 10 kHz, and the model's agreement with it, are in the section on the model.
+The chain gain from the envelope at `rf_in` to `amp` at 10 kHz, and the model's agreement with it, are in the section on the model. The start-up figures come from the schematic of bias_ref, which is not drawn, and every figure of the receiver is simulated with the estimated wire loads of the blocks outside rx_core.
 
 ## Trim and threshold codes
 
@@ -145,8 +145,50 @@ wake_corr synchronises `rx_data` with two flops, recovers the bit clock with a c
 
 A pattern must differ by more than `max_errors` from every step word, that is every word of the form 1...10...0 or 0...01...1 (0xFF00, 0x00FF, 0xFFFE, 0xFFFF and so on), because a carrier that arrives, idles or is lost shifts such words in.
 
+The correlator is synthesised and routed on sky130hd by the kit's stock OpenROAD flow (`flow/run.sh`). It is timed at the slow corner (ss, 100 C, 1.60 V) for setup and at the fast corner (ff, -40 C, 1.95 V) for hold, with a 5 % derate.
+
+| Figure | Value | Source |
+|---|---|---|
+| Clock | 1.695 MHz (590 ns) | constraint |
+| Worst setup slack, slow corner | 9.38 ns, on the bounded wire from `rx_data` or `field` to its first flop (286 ns on paths timed against `clk`) | routed layout |
+| Worst hold slack, fast corner | 0.202 ns | routed layout |
+| Routing, DRC, antenna and electrical violations | 0 | routed layout |
+| Cells | 178 and 67 tap cells, 2,268 um2 of cells in a core of 4,723 um2 | routed layout |
+
+## Behavioural model and bit-error rate
+
+The Python model (`prowl_wake/model.py`) steps the chain from the coil's envelope to `rx_data` and `field` every two carrier periods. It takes every parameter from block runs at the corner it models: the detector's gain and droop, the OTA's gain and bandwidth, the restore's transconductance, limits, offset and internal pole, Cf and Cin, the slicer's trip points and delay, settle_ctl's hold and one-shot, and the noise at `det` from a `.noise` run (an estimate, since ngspice's devices are silent in transient).
+
+| Chain gain at 10 kHz, envelope at `rf_in` to `amp` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Receiving (restore active), transistors | 14.59 dB | 16.87 dB | 11.34 dB |
+| Receiving, model | 14.46 dB | 16.92 dB | 11.26 dB |
+| Restore parked, transistors | 17.75 dB | 17.83 dB | 17.59 dB |
+| Restore parked, model | 17.62 dB | 17.63 dB | 17.48 dB |
+
+While the carrier is present the restore makes the stage a high-pass near 10 to 22 kHz, so the receiving gain at 10 kHz lies 1 to 6 dB below the parked one. The model agrees with the transistors within 0.2 dB in both states (`signoff sim signoff/prowl_wake.toml model`, commit a20d569, schematic blocks with the extracted rx_core against the model).
+
+At 300 mVpk the model decodes 10,000 random bits with noise, idles of 30 us to 1 ms before the carrier, runs of 12 modulated bits and a 150 us carrier gap without error at 10 % (`thr` = `10`) and at 5 % (`thr` = `00`) at every corner. Over 10^6 bits at each corner (`make model-sweep`), errors appear only at 250 mVpk and 4 % index.
+
+![Bit-error rate from the model](datasheet_ber.png)
+
 ## Layout
 
 ![rx_core layout](rx_core_layout.png)
 
 rx_core (the OTA and the slicer) measures 21,593 um2. Its input pair and the slicer's two pairs are common-centroid with dummies, and its mirrors are interdigitated. It is DRC clean in KLayout and Magic and matches its schematic in LVS (`signoff run signoff/rx_core.toml`).
+
+## Where the figures come from
+
+| Figures | Run |
+|---|---|
+| Electrical characteristics, decoding plot, restore loop | `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 509a88c, whose circuits are those of this release |
+| Slicer hysteresis, layout area, DRC and LVS | `signoff run signoff/rx_core.toml` in the same run |
+| GFT table and loop-gain plot | `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_cold,ff_hot` |
+| Threshold histogram | `make threshold-300` |
+| Offset trim steps | scratch copies of the threshold testbench at trim codes `0111`, `1111` and `0001`, tt |
+| Model's chain gain and bit errors, bit-error plot | `signoff sim signoff/prowl_wake.toml model` and `model_ber`, and `make model-sweep`, on commit a20d569 |
+| Correlator's timing and size | `signoff sim signoff/prowl_wake.toml flow` |
+
+`make datasheet` redraws the four plots from those runs, and `make layout-png` the layout picture.
+
