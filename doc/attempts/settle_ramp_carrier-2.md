@@ -32,4 +32,4 @@ This attempt failed on two counts:
 - At ss_cold, decode's settle let go at 72.9 us, 2.1 us before the pattern instead of at least 20 us. The pattern decoded, but the stage was released inside the budget's 20 us.
 - At ff_hot, `ramp_idle` let go at 733.7 us, with the supply at 1.45 V and still rising. `steady` rose slowly from about 600 us and was read as high by the allow gate at about 0.6 V, because a 1 ms ramp at ff_hot drives the least current against the highest bias current, and the new trip left no margin there. `amp` then ended 104 to 110 mV below `vcm`.
 
-The trip that the slow ramp needs at ff_hot and the trip that the fast ramp needs at ss_cold do not overlap. The first cut, at an eighth of 31 nA, meets ff_hot (28 us after the ramp's end in `ramp_idle`) and brings `steady` only at 110 us at ss_cold. A fifth brings it at 63 us, still too late for a release by 55 us.
+The trip that the slow ramp needs at ff_hot and the trip that the fast ramp needs at ss_cold do not overlap. The present trip, at an eighth of 31 nA, meets the slow ramp at ff_hot, where `ramp_idle` lets go 27.8 us after the ramp's end (48.5 us at tt, 78.5 us at ss_cold, run base_ramp_idle on an unchanged scratch copy, schematic). A fifth brings `steady` at 63 us at ss_cold on the fast ramp, still too late for a release by 55 us, and already misses the slow ramp at ff_hot.
