@@ -21,7 +21,7 @@ The window that the trip must fall in follows from the operating point of the re
 | ss_hot | 1.345 V | 0.613 V | |
 | ss_cold_rc_low | 1.475 V | 0.615 V | |
 
-At ss_cold the window is therefore 1.44 to about 1.58 V.
+The rows for tt, ss_cold and ff_hot come from run dc1, those for ss_hot and ss_cold_rc_low from run dch2 (runs below). At ss_cold the window is therefore 1.44 to about 1.58 V.
 
 ## Runs
 
