@@ -161,7 +161,7 @@ The receiver as first built, with bb_restore, was reviewed by reading every cell
    * - 13
      - The settle switch opens while ``det`` is still rising after power-up, so ``amp`` rails until the carrier's one-shot; a 1 ms supply ramp opens it with the ramp still to come.
      - moderate
-     - The power-up hold starts only once ``ready`` is high, ``det`` is within about 10 mV of ``idle`` and no supply ramp is sensed, or once a carrier is seen.
+     - The power-up hold starts only once ``ready`` is high, ``det`` is within about 10 mV of ``idle`` and no supply ramp is sensed, or once a carrier is seen. Three attempts to make the hold wait with a carrier failed: a supply-level sense cannot be placed between 1.44 and 1.58 V at ss_cold at every corner, a trip that catches a 1 ms ramp at ff_hot brings ``steady`` at 63 us or later after a 1 us ramp at ss_cold, and a clamped slope node fires on the slow ramp. With the present trip, waiting for ``steady`` would let go 3.5 us after the pattern of ``decode_ramp`` starts at ss_cold.
      - Row ``baseline_idle``: decode's ``baseline_idle_mv`` within +-40 mV at every corner. ``make decode-ramp``, ``make ramp-idle`` and ``make idle-long`` at the three corners, outside CI. The case of a carrier present through a slow ramp is open (``settle_ramp_carrier``).
    * - 14
      - A fast partial drop of the carrier with ``field`` high leaves ``amp`` above ``vth`` and the restore parked for good: 8 bit errors at tt.

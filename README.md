@@ -120,12 +120,14 @@ These run outside CI, each at the three corners, because they simulate more than
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `make decode-ramp`: bit errors, smallest margin | 0, 141.9 mV | 0, 138.2 mV | 0, 147.0 mV |
-| `make decode-ramp`: `amp` less `vcm` before the pattern and at the end | 1.8, 2.7 mV | 2.4, 12.8 mV | 2.7, 3.6 mV |
-| `make ramp-idle`: settle released after the ramp's end, `amp` less `vcm` at worst afterwards | 49 us, -0.9 mV | 78 us, -0.3 mV | 28 us, -2.1 mV |
+| `make decode-ramp`: bit errors, smallest margin | 0, 132.0 mV | 0, 138.3 mV | 0, 161.2 mV |
+| `make decode-ramp`: `amp` less `vcm` before the pattern and at the end | 0.2, 11.9 mV | 0.3, 18.5 mV | -0.2, 0.3 mV |
+| `make ramp-idle`: settle released after the ramp's end, `amp` less `vcm` at worst afterwards | 48.5 us, -0.9 mV | 78.5 us, -0.3 mV | 27.8 us, -2.1 mV |
 | `make idle-long`: bit errors, smallest margin | 0, 142.0 mV | not finished | not finished |
 
-These figures come from the runs of the power-up work on the netlists of these results with the schematic of rx_core (and its estimated wire loads) and ngspice's default vntol, before the drawn core and the tighter tolerance were merged. They were not repeated on the final netlists. With the carrier on through the 1 ms ramp, the hold does not wait for a steady supply. At ss_cold settle lets go at 739 us, `amp` stays above `vth`, and the watchdog resets the stage only 27 us before the pattern, which still decodes. This is listed in `signoff/pending` as `settle_ramp_carrier`.
+The decode-ramp and ramp-idle figures come from scratch copies of the two testbenches with the internal nodes written out, on the present netlists with rx_core's schematic (`--schematic`); the extracted core was not run for them. The idle-long figure at tt comes from an earlier run with rx_core's schematic and ngspice's default vntol. Its runs at ss_cold and ff_hot on the present netlists were stopped after 25 minutes, because at the speed of the extracted core on a busy machine they would not have finished within their 60-minute limit.
+
+With the carrier on through the 1 ms ramp, settle lets go at 739 us at ss_cold with `vcm` at 0.35 V, `amp` rises up to 1.0 V above `vcm` and `rx_data` reads modulated for 287 us, until the watchdog resets the stage 27 us before the pattern. The pattern still decodes. Three attempts to make the hold wait for a steady supply with a carrier are recorded in `doc/attempts/`: a supply-level sense cannot be placed inside the window of 1.44 to 1.58 V at every corner, a slope trip high enough to let go in time after a 1 us ramp misses the 1 ms ramp at ff_hot, and a clamp on the slope node fires during the slow ramp. With the present trip, a hold that waits for `steady` would let go 78.5 us after the ramp at ss_cold, after the pattern of `decode_ramp` has started. The case stays in `signoff/pending` as `settle_ramp_carrier`.
 
 ## Behavioural model
 
