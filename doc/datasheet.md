@@ -108,7 +108,7 @@ When the carrier arrives, `det` rises, settle_ctl raises `field` and closes the 
 
 If a step of the carrier (for example from 400 to 300 mVpk within 1 us) leaves `amp` above `vth`, `rx_data` reads modulated and the restore parks. The watchdog then resets the stage after 184 to 225 us of modulated reading, longer than any legal run of 16 modulated bits (151 us), and a pattern sent 300 us after the step decodes (row `lockup_recovery`).
 
-A 1 ms supply ramp with the carrier already on is a known limitation. The hold then does not wait for a steady supply, and at ss_cold `rx_data` reads modulated for about 290 us during and after the ramp, until the watchdog resets the stage 27 us before a pattern sent 75 us after the ramp, which still decodes (`make decode-ramp`, schematic). If your supply can ramp slowly with the carrier present, ignore `rx_data` for 400 us after the supply is up. The case stands in the project's list of open items.
+A 1 ms supply ramp with the carrier already on is a known limitation. The hold then does not wait for a steady supply, and at ss_cold `rx_data` reads modulated for about 290 us during and after the ramp, until the watchdog resets the stage 27 us before a pattern sent 75 us after the ramp, which still decodes (`make decode-ramp`, schematic). There `rx_data` is valid again 48 us after the ramp ends, so if your supply can ramp slowly with the carrier present, do not read `rx_data` before then. The case stands in the project's list of open items.
 
 ## Baseband loop (General Feedback Theorem)
 
