@@ -77,7 +77,7 @@ The row's figure is the worst of the mean less and plus 3 sigma, against the lim
 
 The schematic lies at the budget rather than inside it. Enlarging the slicer's two pairs to 32 um2 a side brought its part from 2.3 to 1.9 mV. The string's part comes from the difference of two mirrored currents in bias_ref, and four times the area of those mirrors brought it from 2.4 to 1.8 mV but slowed the start-up to 18 us at ss_cold, against the 20 us limit, so bias_ref was left as it was. The restore's part comes mostly from its mirror, whose gate capacitance also sets the restore loop's margin (see the failure note "A larger restore pair cost the restore loop its margin"). These trials were scratch runs of 30 to 100 samples at tt, on the schematic.
 
-`make decode-mismatch` (decode at tt over 30 mismatch samples) exists but was not run for these results. It takes 30 decode runs of 4 to 8 minutes each, which did not fit beside the corner runs, so the smallest margin over mismatch is not known yet.
+`make decode-mismatch` runs decode at tt over 30 mismatch samples on the present netlists (extracted core). Every sample decoded the pattern without error, and the smallest level-to-trip margin over the samples was 122.2 mV, with a mean of 128.1 mV and a sigma of 3.3 mV, against 127.8 mV without mismatch.
 
 ## Corners and crossings
 
