@@ -26,7 +26,7 @@ The receiver's architecture was reviewed before any circuit was drawn, by workin
      - The reconstruction of H from H-infinity, T and Tn is an identity, so it passes a reversed injection (T of 0.497 at 180 degrees, error 6e-15 dB).
      - serious
      - The extractor fails unless T is real and positive within 10 degrees at the lowest frequency and crosses unity. H is compared with a separate run of the top without the probe.
-     - ``tests/test_gft.py``: ez and jz reversed in each known-answer circuit must fail. The planted fault ``gft_jz_reversed`` turns jz round in the gft deck and must fail ``loop_stability``: the extractor then refuses T, which it reads at 180 degrees at 1 mHz.
+     - ``tests/test_gft.py``: ez and jz reversed in each known-answer circuit must fail. The planted fault ``gft_jz_reversed`` turns jz round in the gft deck, and the gft testbench, run at the three corners as the fault's own test, must print the extractor's refusal: T reads 180 degrees at 1 mHz, so ``loop_stability`` gets no margin. signoff's spec check counts a run with no value as a crash, not a failed row, which is why the fault is judged by that printed refusal.
    * - 4
      - Taking the phase of T as 0 degrees in the band adds about 90 degrees: a loop with a true margin of 52.6 degrees reads 143.
      - serious
