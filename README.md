@@ -2,6 +2,8 @@
 
 prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block. A settle controller holds the AC-coupled stage in reset at power-up until the detector and the supply are at rest, and again when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point. A watchdog in the settle controller resets the stage once more if `rx_data` reads modulated for longer than any legal run, which a fast step of the carrier can otherwise cause.
 
+A wake-pattern correlator in SystemVerilog (`rtl/wake_corr.sv`) follows the receiver and raises `wake` when a programmed 16-bit pattern arrives, and a behavioural model in Python (`prowl_wake/model.py`), whose parameters come from block runs at each corner, carries the long bit-error records. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for the whole IP.
+
 The baseband loop is analysed with the General Feedback Theorem. The extractor in `prowl_wake/gft.py` reads three AC runs of the gft testbench and returns the ideal gain H-infinity, the loop gain T, the null loop gain Tn and the direct transmission H0, as defined in "The General Feedback Theorem: A Final Solution for Feedback Systems" (R. D. Middlebrook, IEEE Microwave Magazine, April 2006, section "The GFT for Two Injected Test Signals"). Its known-answer test is the inverting opamp example of "Null Double Injection and the General Feedback Theorem" (R. D. Middlebrook, design-oriented analysis course notes, chapter 11). The same extractor probes the second loop that the restore closes, at the restore's own output.
 
 ```
@@ -214,7 +216,7 @@ Install the tools listed below, then run one of:
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the Python environment, runs the decode testbench at the typical corner (about 5 minutes on an idle machine) and prints the sent and received patterns |
-| `make test` | Builds the Python environment, runs the extractor's tests, draws rx_core, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | Builds the Python environment, runs the pytest tests, draws rx_core, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | Draws rx_core into `build/layout/rx_core.gds` |
 | `make layout-png` | Redraws `doc/rx_core_layout.png` from it |
 | `make crossings` | Each block's shortest testbench, and decode, at the four crossing corners |
