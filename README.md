@@ -19,7 +19,7 @@ The baseband loop is analysed with the General Feedback Theorem. The extractor i
 
 ## Results
 
-rx_core, the OTA and the slicer, is drawn. Every figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The figures in the three corner columns come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 509a88c (CI took 2197 s on 8 cores).
+rx_core, the OTA and the slicer, is drawn. Every transistor figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The model rows compare the behavioural model, with parameters from its own block runs at the same corner, with those transistors. The correlator rows come from its RTL in Icarus and from its routed layout. The figures come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b (CI took 1961 s on 8 cores). The circuit figures are the same as in the run of commit 509a88c, whose circuits these are.
 
 | Row or figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,10 +44,21 @@ rx_core, the OTA and the slicer, is drawn. Every figure below comes from the sch
 | 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 36 mV | 0, 48 mV | 0, 39 mV | modulated_run |
 | 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 133 mV | 0, 154 mV | modulated_run |
 | Threshold error at `det`, 30 samples at tt: mean, sigma (`threshold_mismatch`) | 2 mV at 3 sigma | -0.165, 0.357 mV (30 samples) | | | threshold |
+| Model chain gain at 10 kHz less the transistors', receiving (`model_agreement`) | +-1 dB | -0.13 dB | +0.05 dB | -0.08 dB | model |
+| Model chain gain at 10 kHz less the transistors', restore parked (`model_agreement_parked`) | +-1 dB | -0.13 dB | -0.20 dB | -0.11 dB | model |
+| Model bit errors in 10,000 bits at 10 %, thr = 10, and smallest margin (`model_ber_10pct`) | 0 | 0, 145 mV | 0, 154 mV | 0, 137 mV | model_ber |
+| Model bit errors in 10,000 bits at 5 %, thr = 00, and smallest margin (`model_5pct`, stretch) | 0 | 0, 44 mV | 0, 54 mV | 0, 38 mV | model_ber |
+| Correlator testbench failures over 50 model streams, 4,921 bits checked (`logic_bench`) | 0 | 0 | | | logic |
+| Correlator outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic |
+| Correlator worst setup slack, slow corner, 5 % derate (`flow_setup`) | 0 ns | 9.38 ns | | | flow |
+| Correlator worst hold slack, fast corner, 5 % derate (`flow_hold`) | 0 ns | 0.202 ns | | | flow |
+| Correlator routing, DRC, antenna and electrical violations (`flow_routed`) | 0 | 0 | | | flow |
 
 A supply step of +-50 mV with 1 us edges during the pattern, at 150 us (restore parked) and at 202 us (restore active), leaves decode without a bit error at every corner, with a smallest margin of 100.7 mV against 140.0 mV without the step (scratch copies of decode with the step in its supply source, before rx_core was drawn). It is not a row, because it did not fail.
 
-Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints at the end of every run.
+The logic and flow rows run once, because no process corner bears on RTL and the flow times its own slow and fast Liberty corners. The correlator has 178 cells and 67 tap cells, 2,268 um2 of cells in a core of 4,723 um2. The planted faults `startup_device_deleted`, `gft_jz_reversed`, `restore_pair_swapped` and `field_reset_dropped` are each caught by `signoff run` in that run, and `pair_drains_crossed` by `signoff run signoff/rx_core.toml`.
+
+What is still open is listed in `signoff/pending`, which CI prints at the end of every run. The one open item is the slow supply ramp with the carrier on (`settle_ramp_carrier`, see Long runs).
 
 ## The drawn core
 

@@ -166,7 +166,7 @@ The Python model (`prowl_wake/model.py`) steps the chain from the coil's envelop
 | Restore parked, transistors | 17.75 dB | 17.83 dB | 17.59 dB |
 | Restore parked, model | 17.62 dB | 17.63 dB | 17.48 dB |
 
-While the carrier is present the restore makes the stage a high-pass near 10 to 22 kHz, so the receiving gain at 10 kHz lies 1 to 6 dB below the parked one. The model agrees with the transistors within 0.2 dB in both states (`signoff sim signoff/prowl_wake.toml model`, commit a20d569, schematic blocks with the extracted rx_core against the model).
+While the carrier is present the restore makes the stage a high-pass near 10 to 22 kHz, so the receiving gain at 10 kHz lies 1 to 6 dB below the parked one. The model agrees with the transistors within 0.2 dB in both states (the `model` testbench in the CI run, schematic blocks with the extracted rx_core against the model).
 
 At 300 mVpk the model decodes 10,000 random bits with noise, idles of 30 us to 1 ms before the carrier, runs of 12 modulated bits and a 150 us carrier gap without error at 10 % (`thr` = `10`) and at 5 % (`thr` = `00`) at every corner. Over 10^6 bits at each corner (`make model-sweep`), errors appear only at 250 mVpk and 4 % index.
 
@@ -182,13 +182,13 @@ rx_core (the OTA and the slicer) measures 21,593 um2. Its input pair and the sli
 
 | Figures | Run |
 |---|---|
-| Electrical characteristics, decoding plot, restore loop | `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 509a88c, whose circuits are those of this release |
+| Electrical characteristics, decoding plot, restore loop, model rows, correlator rows | `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b |
 | Slicer hysteresis, layout area, DRC and LVS | `signoff run signoff/rx_core.toml` in the same run |
 | GFT table and loop-gain plot | `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_cold,ff_hot` |
 | Threshold histogram | `make threshold-300` |
 | Offset trim steps | scratch copies of the threshold testbench at trim codes `0111`, `1111` and `0001`, tt |
-| Model's chain gain and bit errors, bit-error plot | `signoff sim signoff/prowl_wake.toml model` and `model_ber`, and `make model-sweep`, on commit a20d569 |
-| Correlator's timing and size | `signoff sim signoff/prowl_wake.toml flow` |
+| Bit-error plot | `make model-sweep` on commit a20d569, whose model and circuits are those of this release |
+| Correlator's timing and size | the flow testbench in the same `make test` run |
 
 `make datasheet` redraws the four plots from those runs, and `make layout-png` the layout picture.
 
