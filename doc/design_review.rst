@@ -103,10 +103,10 @@ bb_restore was added after the first cut, when the history testbench showed that
      - A watchdog in settle_ctl restarts the settle one-shot once ``rx_data`` has read modulated for longer than the longest legal run (case 14 below).
      - Row ``lockup_recovery`` at every corner.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-A second reading of the plan found four more cases. Each is entered here as it held for the plan, with what the design now does about it.
+A second reading of the architecture found four more cases. Each is entered here as it held for the architecture, with what the design now does about it.
 
 .. list-table::
    :header-rows: 1
