@@ -19,7 +19,7 @@ The baseband loop is analysed with the General Feedback Theorem. The extractor i
 
 ## Results
 
-rx_core, the OTA and the slicer, is drawn. Every transistor figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The model rows compare the behavioural model, with parameters from its own block runs at the same corner, with those transistors. The correlator rows come from its RTL in Icarus and from its routed layout. The figures come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b (CI took 1961 s on 8 cores). The circuit figures are the same as in the run of commit 509a88c, whose circuits these are.
+rx_core, the OTA and the slicer, is drawn. Every transistor figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The model rows compare the behavioural model, with parameters from its own block runs at the same corner, with those transistors. The correlator rows come from its RTL in Icarus and from its routed layout. The figures come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b (CI took 1961 s on 8 cores). The circuit figures are the same as in the run of commit 509a88c, whose circuits these are. Both configurations ended SIGNOFF PASS in that run.
 
 | Row or figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
