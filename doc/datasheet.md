@@ -182,9 +182,9 @@ rx_core (the OTA and the slicer) measures 21,593 um2. Its input pair and the sli
 
 | Figures | Run |
 |---|---|
-| Electrical characteristics, decoding plot, restore loop, model rows, correlator rows | `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b |
+| Electrical characteristics, decoding and loop-gain plots, restore loop, model rows, correlator rows | `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b |
 | Slicer hysteresis, layout area, DRC and LVS | `signoff run signoff/rx_core.toml` in the same run |
-| GFT table and loop-gain plot | `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_cold,ff_hot` |
+| GFT table | `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_cold,ff_hot`, whose margins equal the CI run's |
 | Threshold histogram | `make threshold-300` |
 | Offset trim steps | scratch copies of the threshold testbench at trim codes `0111`, `1111` and `0001`, tt |
 | Bit-error plot | `make model-sweep` on commit a20d569, whose model and circuits are those of this release |
