@@ -39,7 +39,9 @@ def environment():
 
 def inverter_text():
     """The kit's inv_1 subcircuit, which loads rx_data and field as a digital input does."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise BlockError("PDK_ROOT not set: it names the kit whose inverter loads rx_data and field")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not library.is_file():
         raise BlockError(f"{library}: no such file")
     match = re.search(rf"^\.subckt {INVERTER} .*?^\.ends", library.read_text(), re.S | re.M | re.I)
