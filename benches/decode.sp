@@ -2,15 +2,20 @@
 .include ../cells/prowl_wake_rx.spice
 .include ../cells/rx_core.spice
 
-.param vdd=1.8 coil_vpk=0.3 mod_index=0.1
+.param vdd=1.8 coil_vpk=0.3 mod_index=0.1 thr1=1 thr0=0 sens=0
 .param qcoil=20 fcarrier=13.56meg lcoil=1u rcoil=4.26 ctune=135.6p
 .param va={coil_vpk/qcoil} vb={coil_vpk/qcoil*(1-mod_index)/(1+mod_index)}
 
 * supply, 1 us ramp
 vsup vdd 0 pwl(0 0 1u {vdd})
 
-* trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+* threshold select and long range, 1 for vdd, ramped with the supply
+vthr1 pin_thr1 0 pwl(0 0 1u {thr1*vdd})
+vthr0 pin_thr0 0 pwl(0 0 1u {thr0*vdd})
+vsens pin_sens 0 pwl(0 0 1u {sens*vdd})
+
+* trims: trim_os 1000, hys 10
+xrx rf_in vdd 0 0 0 vdd 0 pin_thr1 pin_thr0 pin_sens rx_data field vdd 0 prowl_wake_rx
 
 * carrier envelope: on at 25 us, pattern 0111 1010 0001 0110 from 75 us, 0 = modulated
 venv envelope 0 pwl(

@@ -10,7 +10,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 * trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 0 rx_data field vdd 0 prowl_wake_rx
 
 * carrier: off, unmodulated from 25 us, modulated from 55 us
 venv envelope 0 pwl(0 0 25u 0 25.05u {va} 55u {va} 55.05u {vb})

@@ -19,7 +19,7 @@ xfb det sum_y amp settle vdd 0 bb_fbnet
 vez sum_x sum_y dc 0 ac 0
 ijz 0 sum_x dc 0 ac 0
 xcore sum_x vcm amp vth vdd 0 0 0 vdd 0 rx_data_a ibias_ota ibias_slc vdd 0 rx_core
-xctl det idle ready rx_data_a settle field_a ibias_ctl vdd 0 settle_ctl
+xctl det idle ready rx_data_a 0 settle field_a ibias_ctl vdd 0 settle_ctl
 xrst amp vcm rx_data_a field_a settle sum_y ibias_rst vdd 0 bb_restore
 xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd 0 bias_ref
 
@@ -42,7 +42,7 @@ cw_ibias_rst ibias_rst 0 2f
 rcoil_b emf coil_mid_b {rcoil}
 lcoil_b coil_mid_b rf_b {lcoil}
 ctune_b rf_b 0 {ctune}
-xrx rf_b vdd 0 0 0 vdd 0 vdd 0 rx_data_b field_b vdd 0 prowl_wake_rx
+xrx rf_b vdd 0 0 0 vdd 0 vdd 0 0 rx_data_b field_b vdd 0 prowl_wake_rx
 
 * digital inputs that read rx_data and field
 xload_data_a rx_data_a 0 0 vdd vdd rx_data_a_b sky130_fd_sc_hd__inv_1

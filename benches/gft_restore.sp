@@ -20,7 +20,7 @@ xfb_a det_a sum_y amp_a settle_a vdd 0 bb_fbnet
 vez sum_x sum_y dc 0 ac 0
 ijz 0 sum_x dc 0 ac 0
 xcore_a sum_x vcm_a amp_a vth_a vdd 0 0 0 vdd 0 rx_data_a ibias_ota_a ibias_slc_a vdd 0 rx_core
-xctl_a det_a idle_a ready_a rx_data_a settle_a field_a ibias_ctl_a vdd 0 settle_ctl
+xctl_a det_a idle_a ready_a rx_data_a 0 settle_a field_a ibias_ctl_a vdd 0 settle_ctl
 vez_rst sum_y restore_y dc 0 ac 0
 ijz_rst 0 sum_y dc 0 ac 0
 xrst_a amp_a vcm_a vdd vdd 0 restore_y ibias_rst_a vdd 0 bb_restore
@@ -33,7 +33,7 @@ ctune_b rf_b 0 {ctune}
 xdet_b rf_b det_b idle_b ibias_det_b vdd 0 env_det
 xfb_b det_b sum_b amp_b settle_b vdd 0 bb_fbnet
 xcore_b sum_b vcm_b amp_b vth_b vdd 0 0 0 vdd 0 rx_data_b ibias_ota_b ibias_slc_b vdd 0 rx_core
-xctl_b det_b idle_b ready_b rx_data_b settle_b field_b ibias_ctl_b vdd 0 settle_ctl
+xctl_b det_b idle_b ready_b rx_data_b 0 settle_b field_b ibias_ctl_b vdd 0 settle_ctl
 xrst_b amp_b vcm_b vdd vdd 0 sum_b ibias_rst_b vdd 0 bb_restore
 xref_b vdd 0 ibias_det_b ibias_ota_b ibias_slc_b ibias_ctl_b ibias_rst_b vcm_b vth_b ready_b vdd 0 bias_ref
 

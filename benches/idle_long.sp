@@ -10,7 +10,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 * trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 0 rx_data field vdd 0 prowl_wake_rx
 
 * carrier envelope: on at 1025 us, pattern 0111 1010 0001 0110 from 1075 us, 0 = modulated
 venv envelope 0 pwl(

@@ -10,7 +10,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 * trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 0 rx_data field vdd 0 prowl_wake_rx
 
 * carrier envelope: 400 mVpk from 25 us, 300 mVpk from 59 to 60 us on,
 * pattern 0111 1010 0001 0110 from 359 us, 0 = modulated

@@ -15,7 +15,7 @@ vthr1 pin_thr1 0 pwl(0 0 1u {thr1*vdd})
 vthr0 pin_thr0 0 pwl(0 0 1u {thr0*vdd})
 
 * trims: trim_os 1000, hys 10
-xrx rf_in vdd 0 0 0 vdd 0 pin_thr1 pin_thr0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 pin_thr1 pin_thr0 0 rx_data field vdd 0 prowl_wake_rx
 
 * coil: induced voltage in series with L and R, tuning capacitor across its ends
 bemf emf 0 v = v(envelope) * sin(6.283185307 * fcarrier * time)

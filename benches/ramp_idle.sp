@@ -9,7 +9,7 @@
 vsup vdd 0 pwl(0 0 1m {vdd})
 
 * trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 0 rx_data field vdd 0 prowl_wake_rx
 
 * coil with no carrier induced
 rcoil coil_mid 0 {rcoil}

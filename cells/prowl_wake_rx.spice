@@ -1,9 +1,9 @@
 * prowl_wake_rx: receiver top
-.subckt prowl_wake_rx rf_in trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 thr1 thr0 rx_data field vdd vss
+.subckt prowl_wake_rx rf_in trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 thr1 thr0 sens rx_data field vdd vss
 xdet rf_in det idle ibias_det vdd vss env_det
 xfb det sum amp settle vdd vss bb_fbnet
 xcore sum vcm amp vth trim_os3 trim_os2 trim_os1 trim_os0 hys1 hys0 rx_data ibias_ota ibias_slc vdd vss rx_core
-xctl det idle ready rx_data settle field ibias_ctl vdd vss settle_ctl
+xctl det idle ready rx_data sens settle field ibias_ctl vdd vss settle_ctl
 xrst amp vcm rx_data field settle sum ibias_rst vdd vss bb_restore
 xref thr1 thr0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd vss bias_ref
 

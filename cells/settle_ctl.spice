@@ -1,6 +1,6 @@
 * prowl-wake settle controller
 
-.subckt settle_ctl det idle ready rx_data settle field ibias vdd vss
+.subckt settle_ctl det idle ready rx_data sens settle field ibias vdd vss
 
 * terminate ibias, four fingers of 62.5 nA each
 Xterm ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
@@ -25,6 +25,11 @@ Xoffset5 hys tail vss sky130_fd_pr__res_high_po w=0.35 l=125
 * add hysteresis
 * The switch shorts the last bar while field is high, which lowers the trip point by about 20 mV.
 Xhys_switch hys field tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* lower the rising trip for long range
+* With sens high the switch shorts the middle three bars, which leaves the rising trip point near
+* 45 mV above idle and the falling one near 25 mV. sens is static and set while field is low.
+Xsens_switch offset1 sens hys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * load the pair
 * long and narrow for strong inversion and a small mirror error

@@ -18,7 +18,7 @@ ctune rf_in 0 {ctune}
 xdet rf_in det idle ibias_det vdd 0 env_det
 xfb det sum amp settle vdd 0 bb_fbnet
 xcore sum vcm amp vth vdd 0 0 0 vdd 0 rx_data ibias_ota ibias_slc vdd 0 rx_core
-xctl det idle ready rx_data settle field ibias_ctl vdd 0 settle_ctl
+xctl det idle ready rx_data 0 settle field ibias_ctl vdd 0 settle_ctl
 xrst amp vcm rx_data field_restore settle sum ibias_rst vdd 0 bb_restore
 xref vdd 0 ibias_det ibias_ota ibias_slc ibias_ctl ibias_rst vcm vth ready vdd 0 bias_ref
 

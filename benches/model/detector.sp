@@ -6,7 +6,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 * trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 0 rx_data field vdd 0 prowl_wake_rx
 
 * carrier on at 25 us, modulated from 55 to 70 us, off at 85 us
 * The step waits until the one-shot has ended at every corner.

@@ -4,7 +4,7 @@
 vsup vdd 0 dc {vdd}
 
 * trims: trim_os 1000, hys 10, thr 10
-xrx rf_in vdd 0 0 0 vdd 0 vdd 0 rx_data field vdd 0 prowl_wake_rx
+xrx rf_in vdd 0 0 0 vdd 0 vdd 0 0 rx_data field vdd 0 prowl_wake_rx
 
 * coil, its induced voltage the noise analysis's input
 vemf emf 0 dc 0 ac 1
