@@ -36,7 +36,8 @@ xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(rf_in) v(rx_data) v(field) v(xrx.settle) v(xrx.det) v(xrx.amp) v(xrx.vcm) v(xrx.vth) i(vsup)
-tran 2n 250u 0 2n
+* 4 ns step, chosen by the convergence study of the carrier step (failure note "Margins at a 2 ns step")
+tran 4n 250u 0 4n
 
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 let tbit = 9.43952802e-6

@@ -33,7 +33,8 @@ foreach amplitude 0.3 0.245
   echo "detector: coil amplitude $amplitude V"
   alterparam coil_vpk = $amplitude
   reset
-  tran 2n 75u 0 2n
+  * 4 ns step, chosen by the convergence study of the carrier step (failure note "Margins at a 2 ns step")
+  tran 4n 75u 0 4n
 
   meas tran coil_peak max v(rf_in) from=45u to=54u
   meas tran det_idle avg v(xrx.idle) from=50u to=54u

@@ -29,7 +29,8 @@ xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(rf_in) v(rx_data) v(xrx.amp) v(xrx.vcm) v(xrx.vth)
-tran 2n 342u 0 2n
+* 4 ns step, chosen by the convergence study of the carrier step (failure note "Margins at a 2 ns step")
+tran 4n 342u 0 4n
 
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 let tbit = 9.43952802e-6

@@ -54,7 +54,8 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=9
 save v(vdd) v(rf_in) v(amp) v(vcm) v(rx_data) v(settle) v(field) v(det)
-tran 2n {t_end} 0 2n
+* 4 ns step, chosen by the convergence study of the carrier step (failure note "Margins at a 2 ns step")
+tran 4n {t_end} 0 4n
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
 * rx_data must read the carrier from the end of the one-shot to the end

@@ -25,7 +25,8 @@ xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vdd) v(rf_in) v(xrx.det) v(xrx.idle) v(xrx.settle) v(xrx.xctl.hold_ramp) v(field)
-tran 2n 92u 0 2n
+* 4 ns step, chosen by the convergence study of the carrier step (failure note "Margins at a 2 ns step")
+tran 4n 92u 0 4n
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
 * step gain, as the detector testbench measures it
