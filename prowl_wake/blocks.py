@@ -17,6 +17,8 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CARRIER_ON = 25e-6
+# Noise below 1 kHz barely moves within a 1 ms idle and acts as offset, which the mismatch rows hold.
+FIELD_BAND = (1e3, 10e6)
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 
 
@@ -247,6 +249,70 @@ def slicer(values):
     }
 
 
+def field(values):
+    hold, start, before, end, bias = need(
+        values, ["hold_start", "field_start", "field_before_sens", "field_end", "noise_bias_field"], "field.sp")
+    if hold < 0.5:
+        raise BlockError(f"field.sp: the power-up hold had not ended when the sweep began (hold_ramp at {hold:.2f} of vdd)")
+    for where, level in (("the sweep's start", start), ("sens's edge", before), ("the end", end),
+                         ("the noise analysis's bias", bias)):
+        if level > 0.5:
+            raise BlockError(f"field.sp: field was high at {where} ({level:.2f} of vdd)")
+    on, off, on_sens, off_sens = need(values, ["field_on", "field_off", "field_on_sens", "field_off_sens"], "field.sp")
+    for mode, rising, falling in (("low", on, off), ("high", on_sens, off_sens)):
+        if not 0 < falling < rising:
+            raise BlockError(f"field.sp: with sens {mode} the falling trip {falling * 1e3:.1f} mV does not lie "
+                             f"between 0 and the rising trip {rising * 1e3:.1f} mV")
+    if not on_sens < on:
+        raise BlockError(f"field.sp: sens high leaves the rising trip at {on_sens * 1e3:.1f} mV, "
+                         f"not below its {on * 1e3:.1f} mV with sens low")
+    return {"field_on_v": on, "field_off_v": off, "field_on_sens_v": on_sens, "field_off_sens_v": off_sens}
+
+
+def integrate(value, frequency):
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(frequency)))
+
+
+def field_noise(front, comparator, band=FIELD_BAND):
+    """rms noise at the field comparator's input over its own band, and the band's corner.
+
+    This is an estimate from .noise, because ngspice's devices are silent in transient. The front
+    end's density is det less idle in the receiver at rest through the coil (noise.sp). The
+    comparator's own is input-referred at its rising trip with sens high (field.sp), and holds its
+    pair, offset bars, tail and mirror. The comparator's gain is its output noise over its
+    input-referred noise. Both densities are weighted by that gain, normalised at its lowest
+    frequency, and integrated over the band. The model applies the same noise with sens low.
+    """
+    frequency = comparator["scale"]
+    output = comparator["onoise_spectrum"]
+    referred = comparator["inoise_spectrum"]
+    if np.any(output <= 0) or np.any(referred <= 0) or np.any(front["onoise_spectrum"] <= 0):
+        raise BlockError("field.sp and noise.sp: a noise density is not positive")
+    gain = output / referred
+    if gain[0] < 10:
+        raise BlockError(f"field.sp: the comparator's gain at {frequency[0]:.3g} Hz is {gain[0]:.3g}, "
+                         "so its noise was not taken at its trip")
+    weight = (gain / gain[0]) ** 2
+    past = np.nonzero(weight < 0.5)[0]
+    if not past.size:
+        raise BlockError("field.sp: the comparator's gain does not fall by 3 dB within the noise sweep")
+    k = past[0]
+    corner = float(np.exp(np.interp(math.log(0.5), [math.log(weight[k]), math.log(weight[k - 1])],
+                                    [math.log(frequency[k]), math.log(frequency[k - 1])])))
+    slack = 1e-6
+    inside = (frequency >= band[0] * (1 - slack)) & (frequency <= band[1] * (1 + slack))
+    if (frequency[0] > band[0] * (1 + slack) or frequency[-1] < band[1] * (1 - slack)
+            or front["scale"][0] > band[0] * (1 + slack) or front["scale"][-1] < band[1] * (1 - slack)):
+        raise BlockError(f"field.sp and noise.sp: the noise sweeps do not cover {band[0]:.3g} to {band[1]:.3g} Hz")
+    band_frequency = frequency[inside]
+    front_density = np.exp(np.interp(np.log(band_frequency), np.log(front["scale"]), np.log(front["onoise_spectrum"])))
+    front_variance = integrate(front_density ** 2 * weight[inside], band_frequency)
+    own_variance = integrate(referred[inside] ** 2 * weight[inside], band_frequency)
+    return {"field_noise_v": math.sqrt(front_variance + own_variance), "field_noise_hz": corner,
+            "field_noise_front_v": math.sqrt(front_variance), "field_noise_comparator_v": math.sqrt(own_variance),
+            "field_comparator_gain": float(gain[0])}
+
+
 def noise(values, parameters):
     """Equivalent white density at det that gives the .noise run's output noise through the parked stage."""
     amp_noise = need(values, ["amp_noise"], "noise.sp")[0]
@@ -264,6 +330,8 @@ PARAMETER_SOURCES = {
                    "restore_curve_a", "pr_on_s", "pr_off_s", "cf", "cin_over_cf"),
     "slicer.sp": ("voff_v", "trip_upper_v", "trip_lower_v", "slicer_delay_s"),
     "noise.sp": ("noise_det_v2_per_hz",),
+    "field.sp": ("field_on_v", "field_off_v", "field_on_sens_v", "field_off_sens_v"),
+    "field.sp and noise.sp": ("field_noise_v", "field_noise_hz"),
 }
 
 
@@ -296,18 +364,25 @@ def measure(folder, header=None, netlist=None, corner=None, vdd=None):
     found, seconds["slicer"] = run_deck(deck)
     measured.update(slicer(found))
 
+    deck = write_deck("field", folder, header, netlist, common)
+    found, seconds["field"] = run_deck(deck)
+    measured.update(field(found))
+
     parameters = model.Parameters(corner=corner, vdd=vdd, **measured)
     deck = write_deck("noise", folder, header, netlist, common)
     found, seconds["noise"] = run_deck(deck)
     extra = noise(found, parameters)
     parameters.noise_det_v2_per_hz = extra["noise_det_v2_per_hz"]
+    extra.update(field_noise(read_table(folder / "noise_field.txt", ["onoise_spectrum"]),
+                             read_table(folder / "field_noise.txt", ["onoise_spectrum", "inoise_spectrum"])))
+    parameters.field_noise_v = extra["field_noise_v"]
+    parameters.field_noise_hz = extra["field_noise_hz"]
 
     source = {}
     for deck_name, names in PARAMETER_SOURCES.items():
         for name in names:
             source[name] = f"schematic block run {deck_name} at {corner}"
-    for name in ("field_on_v", "field_off_v", "watchdog_s"):
-        source[name] = "design value"
+    source["watchdog_s"] = "design value"
     parameters.source = source
     model.check(parameters)
     return parameters, seconds, extra

@@ -59,9 +59,11 @@ class Parameters:
     trip_lower_v: float = -0.04
     slicer_delay_s: float = 0.3e-6
 
-    # settle_ctl
+    # settle_ctl, field trips in det less idle with sens low and high
     field_on_v: float = 0.10
     field_off_v: float = 0.08
+    field_on_sens_v: float = 0.045
+    field_off_sens_v: float = 0.025
     field_delay_s: float = 1e-6
     hold_s: float = 20e-6
     shot_s: float = 15e-6
@@ -69,6 +71,10 @@ class Parameters:
 
     # noise referred to det, one-sided white density
     noise_det_v2_per_hz: float = (30e-9) ** 2
+
+    # noise at the field comparator's input, rms over its own band, and that band's corner
+    field_noise_v: float = 0.1e-3
+    field_noise_hz: float = 100e3
 
     source: dict = field(default_factory=lambda: {"all": "design values"})
 
@@ -120,7 +126,19 @@ class Parameters:
             "hold_us": self.hold_s * 1e6,
             "watchdog_us": self.watchdog_s * 1e6,
             "noise_det_nv_rthz": math.sqrt(self.noise_det_v2_per_hz) * 1e9,
+            "field_on_mv": self.field_on_v * 1e3,
+            "field_off_mv": self.field_off_v * 1e3,
+            "field_on_sens_mv": self.field_on_sens_v * 1e3,
+            "field_off_sens_mv": self.field_off_sens_v * 1e3,
+            "field_noise_uv": self.field_noise_v * 1e6,
+            "field_noise_khz": self.field_noise_hz * 1e-3,
         }
+
+    def field_trips(self, sens=False):
+        """The field comparator's rising and falling trips in det less idle."""
+        if sens:
+            return self.field_on_sens_v, self.field_off_sens_v
+        return self.field_on_v, self.field_off_v
 
 
 def restore_curve(parameters):
@@ -146,7 +164,8 @@ def check(parameters):
         if isinstance(value, float) and not math.isfinite(value):
             raise ModelError(f"parameter {item.name} is not finite ({value})")
     positive = ("det_gain", "det_attack_s", "det_release_s", "det_droop_v_per_s", "cf", "cin_over_cf",
-                "ota_gain", "ota_gbw_hz", "restore_pole_hz", "restore_source_a", "restore_sink_a", "shot_s")
+                "ota_gain", "ota_gbw_hz", "restore_pole_hz", "restore_source_a", "restore_sink_a", "shot_s",
+                "field_noise_hz")
     for name in positive:
         if getattr(parameters, name) <= 0:
             raise ModelError(f"parameter {name} must be positive, not {getattr(parameters, name)}")
@@ -154,6 +173,13 @@ def check(parameters):
         raise ModelError(f"vcm {parameters.vcm} V lies outside amp's range {parameters.amp_low} to {parameters.amp_high} V")
     if not parameters.trip_lower_v < parameters.trip_upper_v:
         raise ModelError("the slicer's lower trip point is not below its upper one")
+    for sens in (False, True):
+        rising, falling = parameters.field_trips(sens)
+        if not falling <= rising:
+            raise ModelError(f"the field comparator's falling trip {falling} V is above its rising one {rising} V "
+                             f"with sens {'high' if sens else 'low'}")
+    if parameters.field_noise_v < 0:
+        raise ModelError(f"parameter field_noise_v must not be negative, not {parameters.field_noise_v}")
 
 
 # small-signal transfer
@@ -235,11 +261,14 @@ def envelope(duration, bursts, bits=(), bit_start=0.0, step=STEP):
 
 # time-domain model
 
-def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False, park_from=None, step=STEP):
+def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False, park_from=None, step=STEP,
+             sens=False):
     """Step the receiver through a coil envelope, one model step per sample.
 
     The detector, the stage's low-pass and the restore's pole are first-order sections, the slicer
-    and settle_ctl are state machines. The noise is white at det, sized from a .noise run.
+    and settle_ctl are state machines. The noise is white at det, sized from a .noise run, and the
+    field comparator sees its own noise, low-pass filtered at its band's corner. sens selects the
+    field trips.
     """
     p = parameters
     check(p)
@@ -252,6 +281,16 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
     rng = np.random.default_rng(seed)
     sigma = math.sqrt(p.noise_det_v2_per_hz / (2 * step)) if noise else 0.0
     det_noise = (rng.standard_normal(count) * sigma).tolist()
+
+    # draw the field comparator's noise from its own stream, so that det's noise stays as it was
+    field_pole = math.exp(-2 * math.pi * p.field_noise_hz * step)
+    if noise and p.field_noise_v > 0:
+        field_rng = np.random.default_rng([seed, 1])
+        field_noise = float(field_rng.standard_normal()) * p.field_noise_v
+        field_draws = (field_rng.standard_normal(count) * p.field_noise_v * math.sqrt(1 - field_pole ** 2)).tolist()
+    else:
+        field_noise = 0.0
+        field_draws = [0.0] * count
 
     # filter coefficients
     a_coil = 1 - math.exp(-step / COIL_TAU)
@@ -267,6 +306,7 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
     high = p.amp_high - p.vcm
     upper = p.voff_v[thr] + p.trip_upper_v
     lower = p.voff_v[thr] + p.trip_lower_v
+    field_rising, field_falling = p.field_trips(sens)
     _, curve = restore_curve(p)
     curve = curve.tolist()
     curve_start = p.restore_curve_start_v
@@ -316,10 +356,12 @@ def simulate(level, parameters, seed, thr="10", noise=True, start_powered=False,
             det -= min(droop, (det - target) * a_release)
 
         # carrier comparator and field
+        field_noise = field_noise * field_pole + field_draws[k]
+        compared = det + field_noise
         if carrier:
-            carrier = det > p.field_off_v
+            carrier = compared > field_falling
         else:
-            carrier = det > p.field_on_v
+            carrier = compared > field_rising
             if carrier:
                 shot_end = k + shot_steps
         carrier_count = carrier_count + 1 if carrier else 0
@@ -394,7 +436,8 @@ class Reception:
     field: np.ndarray
 
 
-def receive(bits, bursts, parameters, seed, rate=CLOCK, bit_start=0.0, duration=None, thr="10", noise=True):
+def receive(bits, bursts, parameters, seed, rate=CLOCK, bit_start=0.0, duration=None, thr="10", noise=True,
+            sens=False):
     """rx_data and field of the receiver, sampled at rate, for bits sent on a carrier schedule.
 
     bits are sent one per BIT_TIME from bit_start, 1 as the unmodulated carrier and 0 as a modulated
@@ -406,7 +449,7 @@ def receive(bits, bursts, parameters, seed, rate=CLOCK, bit_start=0.0, duration=
         ends = [burst.stop for burst in bursts] + [bit_start + len(bits) * BIT_TIME]
         duration = max(ends) + 20e-6
     time, level = envelope(duration, bursts, bits, bit_start)
-    run = simulate(level, parameters, seed, thr=thr, noise=noise)
+    run = simulate(level, parameters, seed, thr=thr, noise=noise, sens=sens)
     sample_time = np.arange(0, time[-1], 1 / rate)
     index = np.minimum(np.round(sample_time / STEP).astype(np.int64), time.size - 1)
     return Reception(sample_time, run["rx_data"][index], run["field"][index])

@@ -152,8 +152,13 @@ def main():
     for name, where in sorted(parameters.source.items()):
         print(f"model: {name} from {where}")
     print(f"amp_noise_mv = {extra['noise_amp_v'] * 1e3:.4g}")
+    print(f"field_noise_front_uv = {extra['field_noise_front_v'] * 1e6:.4g}")
+    print(f"field_noise_comparator_uv = {extra['field_noise_comparator_v'] * 1e6:.4g}")
+    print(f"field_comparator_gain = {extra['field_comparator_gain']:.4g}")
     print("model: noise is an estimate from a .noise run of the receiver without carrier, restore parked, "
           "1 kHz to 10 MHz; ngspice's devices are silent in transient")
+    print("model: the field comparator's noise is an estimate from .noise runs of det less idle and of the "
+          "comparator at its rising trip with sens high, weighted by the comparator's gain over the same band")
 
     print(f"chain_gain_transistors_db = {db(active):.4f}")
     print(f"chain_gain_model_db = {db(model_active):.4f}")

@@ -17,6 +17,10 @@ PREROLL = 50e-6
 GAP = 150e-6
 IDLE_SWEEP = (30e-6, 100e-6, 300e-6, 1e-3)
 RUN_LENGTH = 12
+SENS_AMPLITUDE = 0.15
+SENS_INDEX = 0.1
+SENS_THR = "00"
+SENS_IDLE = 1e-3
 
 
 @dataclass
@@ -100,7 +104,7 @@ def decode(segment_, run, parameters, thr):
     return errors, int(segment_.counted.sum()), margin, delays
 
 
-def record(parameters, amplitude, index, thr, seed, bits_wanted=10_000):
+def record(parameters, amplitude, index, thr, seed, bits_wanted=10_000, sens=False):
     """One record: an idle-length sweep of segments, each with noise, a stream, runs and a gap."""
     rng = np.random.default_rng(seed)
     per_segment = max(200, int(math.ceil(bits_wanted / len(IDLE_SWEEP))) - 6 * 16 - 40 - 4 * 16)
@@ -109,7 +113,7 @@ def record(parameters, amplitude, index, thr, seed, bits_wanted=10_000):
         part = segment(rng, idle, amplitude, index, per_segment)
         _, level = model.envelope(part.duration, part.bursts, part.bits, part.bit_start)
         started = time.monotonic()
-        run = model.simulate(level, parameters, seed=seed * 1000 + number, thr=thr, noise=True)
+        run = model.simulate(level, parameters, seed=seed * 1000 + number, thr=thr, noise=True, sens=sens)
         totals["seconds"] += time.monotonic() - started
         errors, bits, margin, delays = decode(part, run, parameters, thr)
         totals["bit_errors"] += errors
@@ -118,6 +122,15 @@ def record(parameters, amplitude, index, thr, seed, bits_wanted=10_000):
         totals["delays"] += delays
         totals["per_idle"].append((idle, errors, bits, margin))
     return totals
+
+
+def idle_record(parameters, seed, duration=SENS_IDLE, sens=True):
+    """Time field is high, and how often it rises, in an idle without carrier from power-up, with noise."""
+    level = np.zeros(int(round(duration / model.STEP)))
+    run = model.simulate(level, parameters, seed=seed, noise=True, sens=sens)
+    field = run["field"].astype(np.int64)
+    rises = int(field[0]) + int(np.sum(np.diff(field) == 1))
+    return float(field.sum() * model.STEP), rises
 
 
 def threshold_code(index):
@@ -150,7 +163,7 @@ def main(argv=None):
             amplitude = bench_value("coil_vpk")
             index = bench_value("mod_index")
             thr, why = threshold_code(index)
-        parameters, seconds, _ = blocks.measure(folder, header, netlist, corner, vdd)
+        parameters, seconds, extra = blocks.measure(folder, header, netlist, corner, vdd)
         if args.sweep:
             rows = run_sweep(parameters, args.bits, args.sweep)
             print(f"sweep_bit_errors = {sum(row['bit_errors'] for row in rows)}")
@@ -158,6 +171,11 @@ def main(argv=None):
             return 0
         print(f"model_ber: {amplitude * 1e3:.0f} mVpk, {index * 100:g} % index, thr = {thr} from {why}", flush=True)
         result = record(parameters, amplitude, index, thr, seed=7)
+        print(f"model_ber: sens record, {SENS_AMPLITUDE * 1e3:.0f} mVpk, {SENS_INDEX * 100:g} % index, "
+              f"thr = {SENS_THR}, sens high", flush=True)
+        sens_result = record(parameters, SENS_AMPLITUDE, SENS_INDEX, SENS_THR, seed=11, sens=True)
+        print(f"model_ber: idle record, {SENS_IDLE * 1e3:g} ms without carrier from power-up, sens high", flush=True)
+        idle_high, idle_rises = idle_record(parameters, seed=13)
     except (blocks.BlockError, model.ModelError) as error:
         print(f"model_ber: error: {error}", file=sys.stderr)
         return 1
@@ -173,6 +191,31 @@ def main(argv=None):
     print(f"restore_gm_ns = {parameters.restore_gm_s * 1e9:.4g}")
     print(f"det_gain = {parameters.det_gain:.4g}")
     print(f"model_speed_bits_per_s = {result['bits'] / result['seconds']:.0f}")
+
+    for idle, errors, bits, margin in sens_result["per_idle"]:
+        print(f"model_ber: sens record, idle {idle * 1e6:.0f} us before the first carrier: {errors} errors in {bits} bits, "
+              f"smallest margin {margin * 1e3:.1f} mV")
+    print(f"sens_bit_errors = {sens_result['bit_errors']}")
+    print(f"sens_bits = {sens_result['bits']}")
+    print(f"sens_margin_mv = {sens_result['margin'] * 1e3:.2f}")
+    if sens_result["delays"]:
+        print(f"sens_chain_delay_us = {np.mean(sens_result['delays']) * 1e6:.4f}")
+    else:
+        print("model_ber: sens record: no burst showed its first modulated bit")
+    print(f"sens_idle_field_us = {idle_high * 1e6:.3f}")
+    print(f"sens_idle_field_rises = {idle_rises}")
+    print(f"field_on_sens_mv = {parameters.field_on_sens_v * 1e3:.2f}")
+    print(f"field_off_sens_mv = {parameters.field_off_sens_v * 1e3:.2f}")
+    print(f"field_on_mv = {parameters.field_on_v * 1e3:.2f}")
+    print(f"field_off_mv = {parameters.field_off_v * 1e3:.2f}")
+    print(f"field_noise_uv = {parameters.field_noise_v * 1e6:.2f}")
+    print(f"field_noise_khz = {parameters.field_noise_hz * 1e-3:.1f}")
+    print(f"field_noise_front_uv = {extra['field_noise_front_v'] * 1e6:.2f}")
+    print(f"field_noise_comparator_uv = {extra['field_noise_comparator_v'] * 1e6:.2f}")
+    print(f"field_trip_over_noise = {parameters.field_on_sens_v / parameters.field_noise_v:.1f}")
+    print("model_ber: the field comparator's noise is an estimate from .noise runs, the front end's det less idle "
+          "and the comparator at its rising trip with sens high, weighted by the comparator's own gain over "
+          f"{blocks.FIELD_BAND[0] / 1e3:g} kHz to {blocks.FIELD_BAND[1] / 1e6:g} MHz")
     print("model_ber: model figures with noise estimated from a .noise run, parameters from schematic block runs "
           f"at {corner} with the extracted rx_core")
     for name, value in seconds.items():

@@ -269,3 +269,214 @@ def test_threshold_code_from_the_row_or_the_pin_table(monkeypatch):
         model_ber.threshold_code(0.1)
     monkeypatch.setenv("SIGNOFF_THR0", "1")
     assert model_ber.threshold_code(0.1)[0] == "01"
+
+
+# the field comparator and sens
+
+def field_parameters(**changes):
+    """Quiet parameters with four unequal field trips and field one step after the comparator."""
+    parameters = quiet(field_on_v=0.10, field_off_v=0.08, field_on_sens_v=0.045, field_off_sens_v=0.025,
+                       field_delay_s=model.STEP, field_noise_v=0.0)
+    for name, value in changes.items():
+        setattr(parameters, name, value)
+    return parameters
+
+
+@pytest.mark.parametrize("sens", [False, True])
+def test_field_trips_follow_sens(sens):
+    parameters = field_parameters()
+    top = 0.15 / parameters.det_gain
+    level = np.concatenate([np.zeros(200), np.linspace(0, top, 20000), np.linspace(top, 0, 20000)])
+    run = model.simulate(level, parameters, seed=1, noise=False, start_powered=True, sens=sens)
+    field = run["field"].astype(int)
+    rises = np.nonzero(np.diff(field) == 1)[0] + 1
+    falls = np.nonzero(np.diff(field) == -1)[0] + 1
+    rising, falling = (0.045, 0.025) if sens else (0.10, 0.08)
+    print(f"sens {sens}: field rises at {run['det'][rises] * 1e3} mV and falls at {run['det'][falls] * 1e3} mV of det")
+    assert rises.size == 1 and falls.size == 1
+    assert run["det"][rises[0]] == pytest.approx(rising, abs=0.5e-3)
+    assert run["det"][falls[0]] == pytest.approx(falling, abs=0.5e-3)
+
+
+def test_sens_low_never_reads_the_sens_trips():
+    bursts = [model.Burst(30e-6, 400e-6, 0.3, 0.1)]
+    bits = np.tile([0, 1, 1, 0, 1, 0, 0, 1], 30)
+    _, level = model.envelope(420e-6, bursts, bits, 60e-6)
+    first = model.design_parameters()
+    second = model.design_parameters()
+    second.field_on_sens_v = 0.07
+    second.field_off_sens_v = 0.01
+    one = model.simulate(level, first, seed=5)
+    other = model.simulate(level, second, seed=5)
+    print(f"field high for {one['field'].sum()} steps either way")
+    for name in one:
+        assert np.array_equal(one[name], other[name]), name
+
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def both_above(level, correlation):
+    """P(x0 > level and x1 > level) for two unit normals with the given correlation."""
+    x = np.linspace(level, level + 12, 200001)
+    density = np.exp(-0.5 * x ** 2) / math.sqrt(2 * math.pi)
+    rest = np.array([q_function(value) for value in (level - correlation * x) / math.sqrt(1 - correlation ** 2)])
+    return float(np.sum(0.5 * (density * rest)[1:] + 0.5 * (density * rest)[:-1]) * (x[1] - x[0]))
+
+
+def test_field_noise_of_known_size_gives_the_expected_field():
+    sigma = 2e-3
+    corner = 1e6
+    parameters = field_parameters(field_on_sens_v=sigma, field_off_sens_v=sigma, field_noise_v=sigma,
+                                  field_noise_hz=corner, field_on_v=10.0, field_off_v=10.0)
+    count = 200_000
+    run = model.simulate(np.zeros(count), parameters, seed=3, noise=True, start_powered=True, sens=True)
+    field = run["field"].astype(int)
+    fraction = field.mean()
+    rises = int(np.sum(np.diff(field) == 1))
+    correlation = math.exp(-2 * math.pi * corner * model.STEP)
+    expected_fraction = q_function(1.0)
+    expected_rises = (count - 1) * (q_function(1.0) - both_above(1.0, correlation))
+    print(f"field high {fraction:.4f} of the time against {expected_fraction:.4f}, "
+          f"{rises} rises against {expected_rises:.0f}")
+    assert fraction == pytest.approx(expected_fraction, rel=0.03)
+    assert rises == pytest.approx(expected_rises, rel=0.03)
+
+    # sens low keeps its own trips, far above the noise
+    quiet_run = model.simulate(np.zeros(count), parameters, seed=3, noise=True, start_powered=True, sens=False)
+    assert quiet_run["field"].sum() == 0
+
+
+def test_idle_record_reads_the_sens_trips():
+    sigma = 2e-3
+    parameters = field_parameters(field_on_sens_v=sigma, field_off_sens_v=sigma, field_noise_v=sigma,
+                                  field_noise_hz=1e6, field_on_v=10.0, field_off_v=10.0, hold_s=0.0)
+    high, rises = model_ber.idle_record(parameters, seed=4, duration=30e-3)
+    print(f"field high for {high * 1e6:.0f} us in 30 ms, {rises} rises")
+    assert high / 30e-3 == pytest.approx(q_function(1.0), rel=0.05)
+    assert rises > 1000
+    assert model_ber.idle_record(parameters, seed=4, duration=30e-3, sens=False) == (0.0, 0)
+
+
+def test_idle_record_of_the_design_values_stays_low():
+    high, rises = model_ber.idle_record(model.design_parameters(), seed=13)
+    assert (high, rises) == (0.0, 0)
+
+
+def test_model_refuses_crossed_field_trips():
+    parameters = model.design_parameters()
+    parameters.field_on_sens_v, parameters.field_off_sens_v = 0.025, 0.045
+    with pytest.raises(model.ModelError):
+        model.simulate(np.zeros(10), parameters, seed=1)
+
+
+@pytest.mark.parametrize("margins", [(0.05, 0.02, 0.04, 0.03), (0.03, 0.04, 0.02, 0.05)])
+def test_record_keeps_the_smallest_margin_over_its_segments(monkeypatch, margins):
+    results = iter([(0, 100, margin, [1.5e-6]) for margin in margins])
+    seen = []
+    monkeypatch.setattr(model, "simulate", lambda level, parameters, **options: seen.append(options) or {})
+    monkeypatch.setattr(model_ber, "decode", lambda part, run, parameters, thr: next(results))
+    totals = model_ber.record(model.design_parameters(), 0.15, 0.1, "00", seed=11, bits_wanted=1000, sens=True)
+    print(f"segment margins {margins}: record margin {totals['margin']}")
+    assert totals["margin"] == min(margins)
+    assert totals["bits"] == 400
+    assert all(options["sens"] and options["thr"] == "00" for options in seen)
+
+
+# the field block run
+
+FIELD_LOG = """hold_start = 0.9999972
+field_start = 5.6e-07
+field_before_sens = 8.0e-08
+field_end = -0.000117
+field_on = 0.095544
+field_off = 0.0769
+field_on_sens = 0.0407
+field_off_sens = 0.022214
+noise_bias_field = 6.0e-09
+noise_bias_cmp = 0.55
+"""
+
+
+def test_field_block_run_gives_each_trip_its_place():
+    trips = blocks.field(blocks.parse_log(FIELD_LOG, "field.sp"))
+    print(trips)
+    assert trips == {"field_on_v": 0.095544, "field_off_v": 0.0769, "field_on_sens_v": 0.0407,
+                     "field_off_sens_v": 0.022214}
+
+
+@pytest.mark.parametrize("change", [
+    {"field_on": 0.0769, "field_off": 0.095544},
+    {"field_on_sens": 0.022214, "field_off_sens": 0.0407},
+    {"field_on_sens": 0.11},
+    {"hold_start": 0.02},
+    {"field_start": 1.0},
+    {"noise_bias_field": 1.0},
+])
+def test_field_block_run_refuses_a_wrong_table(change):
+    values = blocks.parse_log(FIELD_LOG, "field.sp")
+    values.update(change)
+    with pytest.raises(blocks.BlockError) as error:
+        blocks.field(values)
+    print(error.value)
+    assert "field.sp" in str(error.value)
+
+
+def test_field_block_run_missing_a_trip_fails():
+    values = blocks.parse_log(FIELD_LOG.replace("field_off_sens = 0.022214\n", ""), "field.sp")
+    with pytest.raises(blocks.BlockError, match="field_off_sens"):
+        blocks.field(values)
+
+
+def test_field_block_run_with_a_failed_measure_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_log(" meas tran t_on_sens when v(field)=0.9 rise=1 from=3400u to=4400u failed!\n" + FIELD_LOG)
+
+
+def noise_tables(front_density=150e-9, own_density=200e-9, gain=130.0, corner=100e3, front_start=1e3):
+    frequency = 10 * 10 ** (np.arange(121) / 20)
+    comparator = {"scale": frequency, "inoise_spectrum": np.full(frequency.size, own_density),
+                  "onoise_spectrum": own_density * gain / np.sqrt(1 + (frequency / corner) ** 2)}
+    front_frequency = frequency[frequency >= front_start * (1 - 1e-9)]
+    front = {"scale": front_frequency, "onoise_spectrum": np.full(front_frequency.size, front_density)}
+    return front, comparator
+
+
+def test_field_noise_of_white_densities_through_one_pole():
+    front, comparator = noise_tables()
+    found = blocks.field_noise(front, comparator)
+    width = 100e3 * (math.atan(10e6 / 100e3) - math.atan(1e3 / 100e3))
+    print(f"noise {found['field_noise_v'] * 1e6:.2f} uV against {math.sqrt((150e-9 ** 2 + 200e-9 ** 2) * width) * 1e6:.2f} uV, "
+          f"corner {found['field_noise_hz'] / 1e3:.2f} kHz")
+    assert found["field_noise_front_v"] == pytest.approx(150e-9 * math.sqrt(width), rel=0.01)
+    assert found["field_noise_comparator_v"] == pytest.approx(200e-9 * math.sqrt(width), rel=0.01)
+    assert found["field_noise_v"] == pytest.approx(250e-9 * math.sqrt(width), rel=0.01)
+    assert found["field_noise_hz"] == pytest.approx(100e3, rel=0.01)
+    assert found["field_comparator_gain"] == pytest.approx(130, rel=1e-3)
+
+
+def test_field_noise_with_swapped_columns_fails():
+    front, comparator = noise_tables()
+    comparator["onoise_spectrum"], comparator["inoise_spectrum"] = comparator["inoise_spectrum"], comparator["onoise_spectrum"]
+    with pytest.raises(blocks.BlockError, match="not taken at its trip"):
+        blocks.field_noise(front, comparator)
+
+
+def test_field_noise_short_of_the_band_fails():
+    front, comparator = noise_tables(front_start=10e3)
+    with pytest.raises(blocks.BlockError, match="do not cover"):
+        blocks.field_noise(front, comparator)
+
+
+def test_field_noise_without_a_corner_fails():
+    front, comparator = noise_tables(corner=1e9)
+    with pytest.raises(blocks.BlockError, match="3 dB"):
+        blocks.field_noise(front, comparator)
+
+
+def test_garbled_noise_table_fails(tmp_path):
+    path = tmp_path / "field_noise.txt"
+    path.write_text(" frequency onoise_spectrum inoise_spectrum\n10 4e-4 3e-6\n11 4e-4\n12 4e-4 3e-6\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(path, ["onoise_spectrum", "inoise_spectrum"])

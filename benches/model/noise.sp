@@ -30,5 +30,10 @@ let amp_noise = onoise_total
 print amp_noise
 setplot noise1
 wrdata noise_amp.txt onoise_spectrum
+
+* det less idle, as the field comparator sees it
+noise v(xrx.det, xrx.idle) vemf dec 20 1k 10meg
+setplot noise3
+wrdata noise_field.txt onoise_spectrum
 .endc
 .end
