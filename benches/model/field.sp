@@ -15,10 +15,10 @@ ctune rf_in 0 135.6p
 xdet rf_in det_follower idle ibias_det vdd 0 env_det
 
 * det at idle plus the swept offset, through about the follower's output resistance
-* The sweep starts at 150 us, after the power-up hold, which waits for a steady supply (about 85 us at tt).
+* The sweep starts at 150 us, after the power-up hold, which waits for a steady supply (until 110 us at ss_cold).
 * It rises to 160 mV and falls back with sens low, then to 100 mV and back with sens high, at 0.1 mV/us,
-* because the comparator lags a faster ramp: at tt a trip moves 2.5 mV from 1 to 0.1 mV/us and
-* less than 0.3 mV from 0.1 to 0.05 mV/us.
+* because the comparator lags a faster ramp: at tt a trip moves up to 2.8 mV from 1 to 0.1 mV/us, and at
+* every corner less than 0.3 mV from 0.1 to 0.05 mV/us.
 vsweep offset 0 dc 0 ac 1 pwl(0 0 150u 0 1750u 0.16 3350u 0 3400u 0 4400u 0.1 5400u 0)
 bdet det_source 0 v = v(idle) + v(offset)
 rdet det_source det 50k
@@ -27,8 +27,10 @@ rdet det_source det 50k
 vsens sens_drive 0 dc 0 pwl(0 0 3360u 0 3360.1u {vdd})
 rsens sens_drive sens 10k
 
-* settle_ctl with rx_data at the unmodulated level, and the blocks that read det, settle and field
+* settle_ctl with rx_data at the unmodulated level
 xctl det idle ready vdd sens settle field ibias_ctl vdd 0 settle_ctl
+
+* the blocks that read det, settle and field, with amp and sum held at vcm
 bhold hold 0 v = v(vcm)
 xfb det hold hold settle vdd 0 bb_fbnet
 xrst hold vcm vdd field settle hold ibias_rst vdd 0 bb_restore
