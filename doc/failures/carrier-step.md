@@ -21,11 +21,11 @@ Smallest margin of decode at 300 mVpk and 10 % (`signoff sim signoff/prowl_wake.
 | 2 ns | 127.8 mV | 126 mV | 153.9 mV |
 | 4 ns | 127.9 mV | 126.2 mV | 126.4 mV |
 
-Every run decoded the pattern without error.
+Every run decoded the pattern without error. The modulated runs at ff_hot (`signoff sim signoff/prowl_wake.toml modulated_run --corner ff_hot`, scratch copies) follow the same way: at 5 % with thr = 00 the margin is 30.7 mV at 1 ns, 39 mV at 2 ns and 28.2 mV at 4 ns, and at 10 % with thr = 10 it is 133.6, 154 and 131.0 mV, each with no bit error.
 
 ## Fix
 
-The carrier testbenches (decode, lockup, modulated_run, detector, range and the model's detector and chain runs) step at 4 ns, which halves their processor time. At tt and ss_cold their margins agree with the 2 ns runs within 1 mV. At ff_hot the 4 ns figures lie in the lower of the two forms, within 4.2 mV of the 1 ns run, so the margins printed there are the cautious ones. The margins at ff_hot carry a numerical spread of about 30 mV between steps, which is far smaller than the margins themselves, and every bit-counting row reads the same errors at every step tried.
+The carrier testbenches (decode, lockup, modulated_run, detector, range and the model's detector and chain runs) step at 4 ns, which halves their processor time. At tt and ss_cold their margins agree with the 2 ns runs within 1 mV. At ff_hot the 4 ns figures lie in the lower of the two forms, within 4.2 mV of the 1 ns runs of decode and both modulated runs, so the margins printed there are the cautious ones. The margins at ff_hot carry a numerical spread of about 30 mV between steps, which is far smaller than the margins themselves, and every bit-counting row reads the same errors at every step tried.
 
 The coil's amplitude is still 3 % high at 4 ns. Each testbench prints the amplitude that it measured at `rf_in`, and the detector's step gain is taken over that measured step, so its gain figure does not carry the bias.
 
