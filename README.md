@@ -13,7 +13,7 @@ The baseband loop is analysed with the General Feedback Theorem. The extractor i
                   |  idle      |       ^ settle   ^ sum      |      ^ vth = vcm + Voff
                   |            |       |          +- bb_restore <-- rx_data, field, settle
                   +------------+--> settle_ctl --settle, field      trim_os[3:0], hys[1:0]
-                                       ^ ready, rx_data
+                                       ^ ready, rx_data, sens
                   bias_ref (beta multiplier, start-up): ibias_*, vcm, vth (thr[1:0]), ready
 ```
 
@@ -249,6 +249,7 @@ Install the tools listed below, then run one of:
 | `trim_os3` to `trim_os0` | input | Slicer offset trim, sign and magnitude; `1000` adds nothing |
 | `hys1`, `hys0` | input | Slicer hysteresis: `00` to `11` give about +-20, 30, 40 and 50 mV at `amp` |
 | `thr1`, `thr0` | input | Threshold offset Voff = `vth` - `vcm`: `00` to `11` give 100, 150, 200 and 250 mV. Use `10` for 10 % index and `00` for 5 % |
+| `sens` | input | Long range: high lowers the carrier threshold of `field` from about 95 to about 44 mV of `det` above its rest, for coil amplitudes down to 150 mVpk with `thr` = `00`. Static, set while `field` is low |
 | `rx_data` | output | High for the unmodulated carrier, low during a modulated bit |
 | `field` | output | High while the carrier is present |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
@@ -270,6 +271,8 @@ The testbenches use `trim_os` = `1000`, `hys` = `10` and `thr` = `10`.
 ## Simulation settings
 
 Every ngspice run uses `set num_threads=1`, and every testbench uses a Newton voltage tolerance of 1e-10 V (`vntol`, in the configuration's `[spice]` options). At ngspice's default of 1e-6 V the stage gained charge at `sum` under the carrier ripple at every time point, which showed as a creep of `amp` of about 0.5 mV/us at ff_hot, and failed a run of 16 modulated bits at 5 % index. A convergence study on that run showed that halving the time step leaves the creep where it was, and that from a vntol of 1e-10 V on the result no longer moves with the method, reltol, vntol or the step (failure note "amp crept upward under the carrier"). Trapezoidal integration is kept, because Gear at a 2 ns step damps the coil to 3 % below its amplitude. The start-up testbench alone uses Gear, to stop trapezoidal ringing on the reference's stiff nodes.
+
+The testbenches that run the carrier through the coil (decode, range, lockup, modulated_run, detector, and the model's detector and chain runs) take a fixed step of 4 ns, and the others a coarser one. A step study at 0.5, 1, 2 and 4 ns (failure note "Margins at a 2 ns step") showed that the margins at tt and ss_cold agree within 1 mV between 2 and 4 ns and within 3 mV of 1 ns. At ff_hot the restore's recovery after a modulated bit takes one of two forms depending on the step, so the smallest margin there spreads over about 30 mV between steps (122 to 154 mV in decode), and 4 ns gives the lower, cautious figures. The tank's amplitude reads 3 % high at 4 ns, so every testbench prints the amplitude it measured at `rf_in`. The long runs outside CI (decode-ramp, idle-long) still step at 2 ns.
 
 ngspice's default gmin (1e-12 S) is kept. At ss_cold the pseudo-resistor in bb_fbnet conducts far less than gmin, so gmin sets the simulated DC path at `sum`. `make gmin` runs the gft testbench at default gmin and at 1e-15, at ss_cold and at ss with 85 C:
 

@@ -11,7 +11,7 @@ prowl-wake turns the voltage of a tag coil tuned to 13.56 MHz into a bit stream 
                   |  idle      |       ^ settle   ^ sum      |      ^ vth = vcm + Voff       ^ clk, rst_n, pattern,
                   |            |       |          +- bb_restore <-- rx_data, field, settle      max_errors, clear
                   +------------+--> settle_ctl --settle, field --------------------------------> field
-                                       ^ ready, rx_data
+                                       ^ ready, rx_data, sens
                   bias_ref (beta multiplier, start-up): bias currents, vcm, vth (thr[1:0]), ready
 ```
 
