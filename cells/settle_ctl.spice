@@ -9,9 +9,9 @@ Xterm ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 p
 Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * compare det with idle
-* 16 um2 a side for about 3 mV of offset sigma, wide for headroom above the tail at ss_cold
-Xin_det cmp det src_det vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xin_idle mirror idle tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 64 um2 a side for about 0.7 mV of offset sigma, wide for headroom above the tail at ss_cold
+Xin_det cmp det src_det vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xin_idle mirror idle tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * shift the trip point
 * Half the tail current across about 625 kohm on the det side puts the rising trip point
@@ -27,9 +27,11 @@ Xoffset5 hys tail vss sky130_fd_pr__res_high_po w=0.35 l=125
 Xhys_switch hys field tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lower the rising trip for long range
-* With sens high the switch shorts the middle three bars, which leaves the rising trip point near
-* 45 mV above idle and the falling one near 25 mV. sens is static and set while field is low.
-Xsens_switch offset1 sens hys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With sens high the switch shorts the middle three bars. Its on-resistance is part of the trip:
+* the long channel adds about 4 mV to the two bars that remain, which centres the rising trip
+* point near 44 mV above idle and leaves the falling one near 26 mV. sens is static and set
+* while field is low.
+Xsens_switch offset1 sens hys vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * load the pair
 * long and narrow for strong inversion and a small mirror error
