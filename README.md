@@ -249,11 +249,35 @@ Install the tools listed below, then run one of:
 | `trim_os3` to `trim_os0` | input | Slicer offset trim, sign and magnitude; `1000` adds nothing |
 | `hys1`, `hys0` | input | Slicer hysteresis: `00` to `11` give about +-20, 30, 40 and 50 mV at `amp` |
 | `thr1`, `thr0` | input | Threshold offset Voff = `vth` - `vcm`: `00` to `11` give 100, 150, 200 and 250 mV. Use `10` for 10 % index and `00` for 5 % |
+| `sens` | input | Long range: high lowers the rising trip of `field` from about 95 to about 44 mV of `det` above `idle` (tt). Static, set while `field` is low. Use `thr` = `00` with it |
 | `rx_data` | output | High for the unmodulated carrier, low during a modulated bit |
 | `field` | output | High while the carrier is present |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 The testbenches use `trim_os` = `1000`, `hys` = `10` and `thr` = `10`.
+
+### Long range
+
+`field` rises when `det` stands a set level above `idle`. In settle_ctl that level is half the comparator's tail current across five offset bars on the `det` side of its pair, and the last bar is shorted while `field` is high, for hysteresis. With `sens` high a switch shorts the middle three bars, so the rising trip falls to about 44 mV. At 150 mVpk `det` rises 73, 77 and 69 mV above `idle` at tt, ss_cold and ff_hot (mean over 60 to 74 us in the `decode_sens` runs below), which leaves 29, 41 and 15 mV above the rising trip. The switch is 3 um long, and its on-resistance (about 30 kohm) is part of that trip. With `sens` low the switch is off, and the trips are those that every other row runs with. The data path does not change, and `thr` = `00` gives the largest margin to a step of about 170 to 200 mV at `amp`.
+
+| Trip, `det` less `idle` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rising, `sens` low | 95.1 mV | 78.7 mV | 114.7 mV |
+| Falling, `sens` low | 76.4 mV | 63.0 mV | 92.6 mV |
+| Rising, `sens` high | 44.1 mV | 36.2 mV | 53.9 mV |
+| Falling, `sens` high | 25.7 mV | 20.9 mV | 32.0 mV |
+
+The trips come from `signoff sim signoff/prowl_wake.toml field_trip --corner tt,ss_cold,ff_hot` (schematic of settle_ctl, env_det and bias_ref). The testbench ramps `det` at 0.1 mV/us through the detector's output resistance, against the detector's own follower, and reads `det` less `idle` just before each edge of `field`. The tail current comes from the beta multiplier, and that current times a poly resistance rises with temperature, so every trip scales by about 0.82 at ss_cold and 1.21 at ff_hot against tt.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `sens_trip`: rising trip with `sens` high, 30 samples at tt | mean less and plus 3 sigma within 35 to 55 mV | 38.0, 51.7 mV (mean 44.9 mV, sigma 2.27 mV) | `signoff sim signoff/prowl_wake.toml field_trip --corner tt --samples 30` |
+| `decode_sens`: bit errors at 150 mVpk and 10 %, `thr` = `00`, `sens` high | 0 at every corner | 0, 0, 0 (tt, ss_cold, ff_hot) | `signoff sim signoff/prowl_wake.toml decode --corner tt,ss_cold,ff_hot` |
+| `decode_sens`: smallest level-to-trip margin | | 40.4, 49.3, 32.8 mV | the same |
+
+`decode_sens` runs with the extracted rx_core. At ff_hot the margin is set by the modulated level, because the detector's conversion gain at 150 mVpk is about 0.65 there. At tt and ss_cold it is set by the unmodulated bits that follow a modulated one (see the failure note "The slicer's switching kicks vcm, and the restore overshoots").
+
+Over 30 samples at ss_cold and at ff_hot the rising trip with `sens` high has a mean less 3 sigma of 29.9 mV and a mean plus 3 sigma of 61.3 mV (the same testbench with `--corner ss_cold,ff_hot --samples 30`). The row holds it at tt alone, where signoff takes its samples. The falling trip with `sens` high stays above the level at which `det` rests without carrier (2.1 mV above `idle`, sigma 4.3 mV over the samples at tt) by more than 5 sigma, so `field` falls when the carrier goes.
 
 ### Ports that differ from the architecture
 
