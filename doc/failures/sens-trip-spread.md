@@ -21,7 +21,9 @@ Each side of the pair is now 16/4 um, four times the area at the same W/L, so it
 | Rising, `sens` high | 44.1 mV | 36.2 mV | 53.9 mV |
 | Falling, `sens` high | 25.7 mV | 20.9 mV | 32.0 mV |
 
-Over the 30 samples at tt the rising trip with `sens` high has a mean of 44.9 mV and a sigma of 2.27 mV, so mean less and plus 3 sigma are 38.0 and 51.7 mV, inside the 35 to 55 mV of `sens_trip` by 3.0 and 3.3 mV. The falling trip has a mean of 26.2 mV and a sigma of 1.64 mV. The same runs as above, on the fixed circuit, show this (schematic of settle_ctl, env_det and bias_ref).
+Over the 30 samples at tt the rising trip with `sens` high has a mean of 44.9 mV and a sigma of 2.27 mV, so mean less and plus 3 sigma are 38.0 and 51.7 mV, inside the 35 to 55 mV of `sens_trip` by 3.0 and 3.3 mV. The falling trip has a mean of 26.2 mV and a sigma of 1.64 mV. The same runs as above, on the fixed circuit, show this (schematic of settle_ctl, env_det and bias_ref). The row holds the samples at tt alone. At ss_cold and ff_hot the same 30 samples give a mean less 3 sigma of 29.9 mV and a mean plus 3 sigma of 61.3 mV, because the trip follows temperature.
+
+The larger pair also moves the data path a little, by a way not found. `decode` at 300 mVpk and 10 % (extracted rx_core) now decodes with 143.8 mV of smallest margin at ff_hot, against 153.9 mV with the pair of 8/2 um and the short switch, and 151.6 mV with the pair of 8/2 um and the long switch. At tt it reads 126.3 mV against 127.8 mV, and at ss_cold 128.3 mV, where the smaller pair was not run. The detector's step gain is unchanged (0.768, 0.752 at tt and 0.757, 0.738 at ff_hot, `detector`). The pair of 8/2 um with the long switch would keep the decode margin, but its `sens` trip spans 37.5 to 52.9 mV over the samples at tt, 2.5 and 2.1 mV inside the row.
 
 The falling trip with `sens` high must stay above the level at which `det` rests without carrier, or `field` would stay high once the carrier is gone. Over the same samples `det` rests 2.1 mV above `idle` with a sigma of 4.3 mV (follower against replica), so the falling trip clears it by 24.1 mV, more than 5 sigma of the two together. The rest of the margin covers the detector's noise, which is far below a millivolt.
 
