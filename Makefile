@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: datasheet install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus model-sweep
+.PHONY: datasheet install demo test pytest layout layout-png signoff decode-ramp ramp-idle idle-long gmin crossings threshold-300 threshold-300-schematic decode-mismatch stimulus model-sweep range-edge
 
 install: $(VENV)/installed
 
@@ -59,6 +59,14 @@ decode-ramp ramp-idle idle-long: install layout
 	@bench=$(subst -,_,$@); \
 	signoff sim benches/long.toml $$bench --corner $(LONG_CORNERS) -j $(LONG_JOBS) --out build/signoff/$$bench > build/$$bench.log 2>&1; \
 	status=$$?; cat build/$$bench.log; exit $$status
+
+# outside CI: the largest coil amplitude that decodes at every corner, one burst a run
+RANGE_EDGE_VPK ?= 1.5,2,2.5,3
+range-edge: install layout
+	@signoff sim benches/long.toml range_edge --corner $(LONG_CORNERS) --at coil_vpk=$(RANGE_EDGE_VPK) -j $(LONG_JOBS) \
+		--out build/signoff/range_edge > build/range_edge.log 2>&1; \
+	status=$$?; python3 -m prowl_wake.range_edge build/signoff/range_edge >> build/range_edge.log 2>&1 || status=1; \
+	cat build/range_edge.log; exit $$status
 
 # outside CI: gft and operating point at default gmin and at 1e-15, cold and hot,
 # then the main loop with the restore active at every corner
