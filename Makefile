@@ -61,7 +61,7 @@ decode-ramp ramp-idle idle-long: install layout
 	status=$$?; cat build/$$bench.log; exit $$status
 
 # outside CI: the largest coil amplitude that decodes at every corner, one burst a run
-RANGE_EDGE_VPK ?= 1.5,2,2.5,3
+RANGE_EDGE_VPK ?= 1.5,1.75,2,2.5,3
 range-edge: install layout
 	@signoff sim benches/long.toml range_edge --corner $(LONG_CORNERS) --at coil_vpk=$(RANGE_EDGE_VPK) -j $(LONG_JOBS) \
 		--out build/signoff/range_edge > build/range_edge.log 2>&1; \
