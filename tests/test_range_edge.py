@@ -3,11 +3,12 @@
 from prowl_wake import range_edge
 
 
-def write_run(root, corner, amplitude, errors, margin=100.0):
+def write_run(root, corner, amplitude, errors, margin=100.0, measured=16):
     folder = root / f"{corner}_coil_vpk_{amplitude:g}"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"* run\n.param vdd=1.8\n.param coil_vpk={amplitude:g}\n")
-    (folder / "run.log").write_text(f"bit_errors = {errors}\nmargin_mv = {margin}\ndet_headroom_mv = 120\n")
+    (folder / "run.log").write_text(f"bit_errors = {errors}\nmargin_mv = {margin}\ndet_headroom_mv = 120\n"
+                                    f"range edge: sent hex 7a16, received word 31254 in decimal from {measured} measured bits\n")
 
 
 def test_edge_is_the_last_amplitude_decoded_everywhere(tmp_path, capsys):
@@ -26,10 +27,20 @@ def test_a_failure_below_stops_the_edge(tmp_path, capsys):
     assert "every corner 1.5 Vpk" in capsys.readouterr().out
 
 
-def test_unmeasured_margin_is_not_decoded(tmp_path, capsys):
+def test_unmeasured_bits_are_not_decoded(tmp_path):
     for corner in range_edge.CORNERS:
-        write_run(tmp_path, corner, 1.5, 0, margin=-1000.0)
+        write_run(tmp_path, corner, 1.5, 0, margin=-1000.0, measured=15)
     assert range_edge.main([str(tmp_path)]) == 1
+
+
+def test_negative_margin_decodes_without_margin(tmp_path, capsys):
+    for amplitude in (1.5, 2):
+        for corner in range_edge.CORNERS:
+            write_run(tmp_path, corner, amplitude, 0, margin=-30.0 if amplitude == 2 else 100.0)
+    assert range_edge.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "decoded at every corner 2 Vpk" in out
+    assert "positive margin at every corner 1.5 Vpk" in out
 
 
 def test_missing_corner_fails(tmp_path):
