@@ -50,7 +50,7 @@ let vsupply = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vsupply / 2
 let tbit = 9.43952802e-6
 
-* carrier gap: field falls, the one-shot ramp returns to the supply and settle stays open
+* check the carrier gap: field falls, the one-shot ramp returns to the supply and settle stays open
 * A failed measure keeps the value set here, which reads as field never falling.
 let t_field_fall = 252u
 meas tran t_field_fall when v(field)=$&vhalf fall=1 from=232u to=252u
@@ -70,7 +70,7 @@ print gap_settle_mv
 print gap_shot_ramp_mv
 print gap_det_idle_mv
 
-* each burst alike, named by its coil amplitude in mV
+* measure each burst alike, named by its coil amplitude in mV
 compose starts values 25u 252u
 compose sent values 0 1 1 1 1 0 1 0 0 0 0 1 0 1 1 0
 let bits = length(sent)
@@ -80,7 +80,7 @@ foreach name 700 1500
   let t_pattern = t_on + 50u
   echo "range: burst of $name mVpk from $&t_on s"
 
-  * coil peak before the pattern, and at the end of the four modulated bits 7 to 10
+  * take the coil peak before the pattern and at the end of the four modulated bits 7 to 10
   let t_from = t_on + 35u
   let t_to = t_pattern - 1u
   let t_run_from = t_pattern + 11 * tbit - 4u
@@ -90,7 +90,7 @@ foreach name 700 1500
   let coil_vpk_{$name}_mv = 1000 * coil_high
   print coil_vpk_{$name}_mv
 
-  * step at det and at amp over the same run, and the gains that they show
+  * take the steps at det and amp over that run, and the gains that they show
   let t_from = t_pattern - 5u
   let t_to = t_pattern - 0.5u
   meas tran det_high avg v(xrx.det) from=$&t_from to=$&t_to
@@ -106,7 +106,7 @@ foreach name 700 1500
   print amp_step_{$name}_mv
   print stage_gain_{$name}
 
-  * headroom of det and range of amp over the burst, gate swing of the follower
+  * find det's headroom, amp's range and the follower gate's swing over the burst
   let t_end = t_pattern + 16 * tbit + 4u
   meas tran det_max max v(xrx.det) from=$&t_on to=$&t_end
   meas tran amp_max max v(xrx.amp) from=$&t_pattern to=$&t_end
@@ -126,7 +126,7 @@ foreach name 700 1500
   print gate_high_{$name}_mv
   print gate_low_{$name}_mv
 
-  * time settle is closed after the carrier arrives, and its last release before the pattern
+  * time settle closed after the carrier arrives, and find its last release before the pattern
   * The power-up hold still runs when the first burst arrives, so only the last release is taken.
   let settle_closed = v(xrx.settle) gt vhalf
   meas tran settle_time integ settle_closed from=$&t_on to=$&t_pattern

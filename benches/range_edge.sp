@@ -49,7 +49,7 @@ let bits = length(sent)
 let t_on = 25u
 let t_pattern = t_on + 50u
 
-* coil peak before the pattern, and at the end of the four modulated bits 7 to 10
+* take the coil peak before the pattern and at the end of the four modulated bits 7 to 10
 let t_from = t_on + 35u
 let t_to = t_pattern - 1u
 let t_run_from = t_pattern + 11 * tbit - 4u
@@ -59,7 +59,7 @@ meas tran coil_low max v(rf_in) from=$&t_run_from to=$&t_run_to
 let coil_vpk_mv = 1000 * coil_high
 print coil_vpk_mv
 
-* step at det and at amp over the same run, and the gains that they show
+* take the steps at det and amp over that run, and the gains that they show
 let t_from = t_pattern - 5u
 let t_to = t_pattern - 0.5u
 meas tran det_high avg v(xrx.det) from=$&t_from to=$&t_to
@@ -75,7 +75,7 @@ print det_gain
 print amp_step_mv
 print stage_gain
 
-* headroom of det and range of amp over the burst, gate swing of the follower
+* find det's headroom, amp's range and the follower gate's swing over the burst
 let t_end = t_pattern + 16 * tbit + 4u
 meas tran det_max max v(xrx.det) from=$&t_on to=$&t_end
 meas tran amp_max max v(xrx.amp) from=$&t_pattern to=$&t_end
@@ -95,7 +95,7 @@ print amp_low_mv
 print gate_high_mv
 print gate_low_mv
 
-* time settle is closed after the carrier arrives, and its last release before the pattern
+* time settle closed after the carrier arrives, and find its last release before the pattern
 * The power-up hold still runs when the first burst arrives, so only the last release is taken.
 let settle_closed = v(xrx.settle) gt vhalf
 meas tran settle_time integ settle_closed from=$&t_on to=$&t_pattern
