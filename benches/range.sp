@@ -44,7 +44,8 @@ xload_field field 0 0 vdd vdd field_b sky130_fd_sc_hd__inv_1
 .control
 save v(vdd) v(rf_in) v(rx_data) v(field) v(xrx.settle) v(xrx.det) v(xrx.idle) v(xrx.amp) v(xrx.vcm) v(xrx.vth)
 save v(xrx.xdet.gate) v(xrx.xctl.shot_ramp)
-tran 2n 458u 0 2n
+* 4 ns step, chosen by the convergence study of the carrier step (failure note "Margins at a 2 ns step")
+tran 4n 458u 0 4n
 
 let vsupply = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vsupply / 2
