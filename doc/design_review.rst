@@ -193,3 +193,28 @@ The receiver as first built, with bb_restore, was reviewed by reading every cell
      - minor
      - Every testbench that counts bits starts its error count at the number of bits sent and its margin below zero, and counts a bit only once its measures succeed.
      - The decks themselves, shown with a run cut short.
+
+Review of the modes, the range and the processor time
+-----------------------------------------------------
+
+The plan for the ``sens`` and ``lp`` modes, the overload range, the drawn receiver and the processor time of CI was reviewed by reading it against the netlists and the last results. The cases below are those that the present design covers. The ``lp`` mode, the mode changes and the drawn leaves are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - Overload was estimated to clip ``det`` and lose the step: at 1.5 Vpk and ss_cold ``det`` would need 1.65 V from a 1.62 V supply. Decode runs at 1.5 Vpk refuted the failure but confirmed the trend, with the margin at ss_cold less than half that at tt.
+     - moderate
+     - Rows hold the range, and a make target finds its edge. A junction clamp at ``rf_in`` is ruled out, because it drifts by about -4 mV/C for two junctions. A linear gain step ahead of the follower is the fix if a row fails.
+     - Rows ``range_700mv`` and ``range_1500mv``: the pattern in two bursts through the coil, 0.7 Vpk and then 1.5 Vpk at 10 % index, at every corner. ``make range-edge`` decodes one burst at 1.5, 1.75, 2, 2.5 and 3 Vpk at the three corners: the largest amplitude decoded at every corner is 1.5 Vpk, and at 1.75 Vpk ``det`` lies 0.3 mV below the supply at ss_cold and every bit reads unmodulated (failure note "det reached the supply above 1.5 Vpk").
+   * - 24
+     - CI would pass 120 minutes on a machine with 2 cores: the last run took 1961 s on 8 cores, and the new decodes at three corners add about 70 processor minutes.
+     - serious
+     - Each testbench's processor minutes are measured in CI and listed in the README, and their sum is held within 160. The carrier testbenches step at 4 ns after a step study (failure note "Margins at a 2 ns step"). The ``sens`` records of the model share the block runs of the 10 % record. The gft fault runs its corners one at a time, so that its log gives its processor time.
+     - ``.ci/run`` prints each testbench's minutes and the total after ``make test``, read from signoff's run folders by ``prowl_wake.cpu_time``, and the processor time of every process of the run. The README's table of testbenches gives the figures of the CI run.

@@ -154,9 +154,14 @@ The model takes its parameters from block runs at the corner being judged, which
 | `benches/model/ota.sp` | Open-loop gain and unity-gain frequency loaded by Cf and the slicer, input capacitance, `amp`'s rails |
 | `benches/model/restore.sp`, `sum` held at `vcm` | The restore's static current against `amp` less `vcm`, its slope (gm), offset, limits and internal pole, Cf and Cin, and the pseudo-resistor's conductance |
 | `benches/model/slicer.sp` | Trip points about `vth` at `hys` = `10`, decision delay, Voff at `thr` = `10` and `00` |
-| `benches/model/noise.sp` | Output noise at `amp` without carrier, 1 kHz to 10 MHz, applied as a seeded white sequence at `det` |
+| `benches/model/noise.sp` | Output noise at `amp` without carrier, 1 kHz to 10 MHz, applied as a seeded white sequence at `det`, and the noise of `det` less `idle` |
+| `benches/model/field.sp`, settle_ctl with bias_ref and env_det's `idle`, `det` swept through 50 kohm without carrier | The field comparator's rising and falling trips in `det` less `idle` with `sens` low and high, and its own input noise at the rising trip with `sens` high |
 
-The noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The carrier thresholds of settle_ctl and its watchdog count (181 us) are design values of the cell, and Voff at `thr` = `01` and `11` is interpolated between the two measured codes.
+The noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The watchdog count (181 us) is a design value of the cell, and Voff at `thr` = `01` and `11` is interpolated between the two measured codes.
+
+The field block run sweeps `det` above `idle` at 0.1 mV/us, to 160 mV and back with `sens` low and to 100 mV and back with `sens` high. Each trip is read from the sweep's source where `field` crosses half the supply, because the edge of `field` kicks `det` and `idle` by a few millivolts. Halving the rate moves no trip by more than 0.3 mV at any corner. The noise at the field comparator's input adds the density of `det` less `idle` in the receiver at rest to the comparator's own input-referred density at its rising trip with `sens` high. Both are weighted by the comparator's gain to its first stage, normalised at 10 Hz, and integrated from 1 kHz to 10 MHz, because slower noise acts as an offset within a 1 ms idle and offsets belong to the mismatch rows. The model applies the result as a seeded first-order low-pass sequence at the gain's 3 dB corner, with `sens` low and high. The model sets `det` above `idle` from the detector's step gain (about 0.77), while the circuit's level above `idle` is about 0.62 of the coil amplitude, so the model raises `field` at amplitudes that the circuit does not reach with `sens` low. Its `sens` records lie far above the trips either way.
+
+The `model_ber` run of the 10 % rows also steps two records with `sens` high, so they share its block runs. The `sens` record holds 10,000 bits at 150 mVpk and 10 % index with `thr` = `00`, in the same segments as the main record (rows `model_sens_150mv` and `model_sens_length`). The idle record steps 1 ms from power-up without carrier and prints how long `field` was high and how often it rose (row `model_sens_idle`, at most 0 us).
 
 The `model` testbench compares the chain gain at 10 kHz, from the envelope at `rf_in` to `amp`, with a transient of the receiver through the coil at 300 mVpk and 2 % sinusoidal modulation, small enough that `rx_data` stays 1 (the testbench fails otherwise). The restore is active over the first fit, from 100 to 200 us, and the testbench then parks it through its `field` input for the second fit, from 210 to 310 us. Each state is fitted over one whole period, with the tone's harmonics. The row `model_agreement` holds the receiving state and the project's row `model_agreement_parked` the parked one, each to 1 dB.
 
@@ -237,9 +242,10 @@ Install the tools listed below, then run one of:
 | `make gmin` | gft at default gmin and at 1e-15 at ss_cold and ss with 85 C, and the main loop with the restore active at four corners |
 | `make model-sweep` | The model's bit errors against index and amplitude, 10^6 bits at each corner, into `build/model_sweep/` |
 | `make datasheet` | Redraws the datasheet's plots in `doc/` from the CI run in `build/signoff/prowl_wake` (or `DATASHEET_CI`), `make threshold-300` and `make model-sweep`; installs matplotlib into `build/venv` |
+| `make range-edge` | The largest coil amplitude decoded at every corner, one burst at 1.5 to 3 Vpk, into `build/signoff/range_edge` |
 | `make stimulus` | Retypes the bit stimuli of the history and modulated_run testbenches after an edit of `benches/stimulus.py` |
 
-`.ci/run` installs what it needs and calls `make test`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff's verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`, then prints each testbench's processor minutes and the CI run's own total (see Testbenches and their processor time). It fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff's verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Pins of prowl_wake_rx
 
@@ -331,9 +337,9 @@ At ss_cold with gmin at 1e-15 only femtoampere conductances remain at `sum`, so 
 | `cells/` | One hand-written SPICE subcircuit per block, and the levels `rx_core` and `prowl_wake_rx`. `rx_core.spice` includes `bb_ota.spice` and `slicer.spice`, which is how LVS reads the drawn core's schematic |
 | `layout/` | `rx_core.tcl`, the Magic script that draws rx_core, and `render.py`, which draws its picture |
 | `benches/` | ngspice testbenches, the model's block decks in `benches/model/`, the correlator's SystemVerilog testbenches and `logic.sh`, and the configurations of the runs outside CI; `stimulus.py` types out the bit stimuli of history and modulated_run (`*_stimulus.spice`, generated, do not edit) |
-| `prowl_wake/` | The GFT extractor, the behavioural model with its benches, the correlator's stream writer, the flow's report reader, the datasheet's plots and the demo report |
+| `prowl_wake/` | The GFT extractor, the behavioural model with its benches, the correlator's stream writer, the flow's report reader, the range edge's report, the tally of processor minutes, the datasheet's plots and the demo report |
 | `rtl/` | `wake_corr.sv`, the wake-pattern correlator |
 | `flow/` | `run.sh`, which takes wake_corr through the stock OpenROAD flow, with its settings, constraints, repair after the clock tree and routed timing |
-| `tests/` | pytest tests of the extractor, the model, the correlator's testbench, the flow's report reader and the datasheet's inputs, on cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the extractor, the model, the correlator's testbench, the flow's report reader, the range edge's report, the tally of processor minutes and the datasheet's inputs, on cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The receiver's configuration, the locked limits, the drawn core's configuration `rx_core.toml`, and the pending list |
 | `doc/` | The datasheet with its plots, the design review, a note on each design failure, and the layout picture |
