@@ -47,6 +47,8 @@ cw_ibias_ctl ibias_ctl 0 2f
 * No carrier runs here, so its damping of the coil does not matter.
 .options method=gear
 
+* start the comparator low, because between its trips the operating point could take either state
+.nodeset v(field)=0
 .control
 set num_threads=1
 save v(vdd) v(offset) v(det) v(idle) v(sens) v(field) v(xctl.cmp) v(xctl.hold_ramp)

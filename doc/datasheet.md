@@ -27,6 +27,7 @@ A native-NMOS source follower (env_det) charges a hold capacitor on the carrier'
 | `trim_os3` to `trim_os0` | input | Slicer offset trim, sign (`trim_os3`) and magnitude; `1000` adds nothing |
 | `hys1`, `hys0` | input | Slicer hysteresis |
 | `thr1`, `thr0` | input | Threshold offset Voff = `vth` - `vcm` |
+| `sens` | input | Long range: high lowers the carrier threshold of `field`. Static, change it only while `field` is low |
 | `rx_data` | output | High for the unmodulated carrier, low during a modulated bit. Valid only while `field` is high |
 | `field` | output | High while the carrier is present |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
@@ -54,7 +55,8 @@ A native-NMOS source follower (env_det) charges a hold capacitor on the carrier'
 | Supply `vdd` | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | Carrier frequency | | 13.56 | | MHz |
-| Coil amplitude, unmodulated (a) | 300 | | | mVpk |
+| Coil amplitude, unmodulated (a), `sens` low | 300 | | 1500 | mVpk |
+| Coil amplitude, unmodulated (a), `sens` high, `thr` = `00` | 150 | | | mVpk |
 | Modulation index (a - b)/(a + b), `thr` = `10` | 10 | | | % |
 | Bit rate | | 106 | | kb/s |
 | Coil at the testbenches | | L = 1 uH, C = 135.6 pF, Q = 20 | | |
