@@ -19,46 +19,54 @@ The baseband loop is analysed with the General Feedback Theorem. The extractor i
 
 ## Results
 
-rx_core, the OTA and the slicer, is drawn. Every transistor figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The model rows compare the behavioural model, with parameters from its own block runs at the same corner, with those transistors. The correlator rows come from its RTL in Icarus and from its routed layout. The figures come from one run of `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b (CI took 1961 s on 8 cores). The circuit figures are the same as in the run of commit 509a88c, whose circuits these are. Both configurations ended SIGNOFF PASS in that run.
+rx_core, the OTA and the slicer, is drawn. Every transistor figure below comes from the schematics of the other blocks, with their estimated wire loads, and the extracted netlist of rx_core, simulated by `signoff`. The model rows compare the behavioural model, with parameters from its own block runs at the same corner, with those transistors. The correlator rows come from its RTL in Icarus and from its routed layout. The figures come from one run of `.ci/run` on a fresh clone of commit 8010ce8 (`signoff run` on each configuration, as CI runs it), which took 1,243 s on 8 cores. Both configurations ended SIGNOFF PASS in that run. The carrier testbenches step at 4 ns since this run, so the margins at ff_hot are lower than in earlier runs at 2 ns, by 15 to 30 mV, without a change of circuit (see Simulation settings).
 
 | Row or figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | decode: bit errors, 16-bit pattern at 300 mVpk and 10 % | 0 | 0 | 0 | 0 | decode |
-| decode: smallest level-to-trip margin |  | 128 mV | 126 mV | 150 mV | decode |
+| decode: smallest level-to-trip margin |  | 126.1 mV | 128.2 mV | 120.7 mV | decode |
 | decode: `field` high before the carrier (`field_power_up`) | 0 us | 0.0 us | 0.0 us | 0.0 us | decode |
 | decode: `amp` less `vcm` at 24 us (`baseline_idle`) | +-40 mV | 0.3 mV | -1.7 mV | 0.2 mV | decode |
-| decode: `amp` less `vcm` before the pattern and at the end |  | 0.3, 17.9 mV | -2.8, 24.7 mV | 0.2, 2.2 mV | decode |
-| decode: chain delay |  | 1.78 us | 1.81 us | 1.65 us | decode |
+| decode: `amp` less `vcm` before the pattern and at the end |  | -0.9, 16.4 mV | -3.8, 23.8 mV | -0.7, 4.8 mV | decode |
+| decode: chain delay |  | 1.81 us | 1.84 us | 1.67 us | decode |
 | Supply current, idle and receiving (`supply_current`) | 30 uA at tt | 9.6, 9.9 uA | 7.2, 7.8 uA | 12.9, 13.0 uA | decode |
-| Detector step gain at 300 and 245 mVpk (`detector_gain`) | 0.72 | 0.768, 0.752 | 0.768, 0.752 | 0.756, 0.738 | detector |
+| decode at 150 mVpk and 10 %, `thr` = `00`, `sens` high: bit errors, margin (`decode_sens`) | 0 | 0, 40.1 mV | 0, 49.1 mV | 0, 25.7 mV | decode |
+| `field`'s rising trip with `sens` high, 30 samples at tt: mean less and plus 3 sigma (`sens_trip`) | 35 to 55 mV | 38.0, 51.7 mV | | | field_trip |
+| Range, first burst at 0.7 Vpk, 10 %: bit errors, margin (`range_700mv`) | 0 | 0, 114.9 mV | 0, 125.0 mV | 0, 103.3 mV | range |
+| Range, second burst at 1.5 Vpk, 10 %: bit errors, margin (`range_1500mv`) | 0 | 0, 118.3 mV | 0, 6.4 mV | 0, 160.9 mV | range |
+| Detector step gain at 300 and 245 mVpk (`detector_gain`) | 0.72 | 0.770, 0.754 | 0.768, 0.753 | 0.758, 0.739 | detector |
 | Start-up time, worst of 1 us ramp, 1 ms ramp and zero-current start | 20 us | 6.3 us | 7.3 us | 5.9 us | startup |
-| GFT phase margin of T (`loop_stability`, `pm_extracted`) | 55 deg | 87.1 deg | 87.9 deg | 85.0 deg | gft |
+| GFT phase margin of T (`loop_stability`, `pm_extracted`) | 55 deg | 87.1 deg | 87.9 deg | 84.9 deg | gft |
 | Unity crossing of T |  | 261 kHz | 215 kHz | 309 kHz | gft |
-| Reconstruction error of H (`gft_reconstruction`) | 0.1 dB | 1.0e-09 dB | 9.5e-10 dB | 2.9e-06 dB | gft |
+| Reconstruction error of H (`gft_reconstruction`) | 0.1 dB | 4.5e-09 dB | 4.7e-09 dB | 2.7e-06 dB | gft |
 | `amp` less `vcm` at the operating point |  | 0.05 mV | -0.09 mV | 0.12 mV | gft |
 | Restore loop margin (`restore_loop_stability`) | 55 deg | 65.4 deg at 14.3 kHz | 70.2 deg at 9.7 kHz | 60.2 deg at 20.3 kHz | gft_restore |
 | history: bit errors, margin (`baseline_recovery`) | 0 | 0, 107 mV | 0, 50 mV | 0, 114 mV | history |
 | drift: bit errors, margin (`carrier_drift`) | 0 | 0, 124 mV | 0, 127 mV | 0, 116 mV | drift |
-| lockup: bit errors, margin (`lockup_recovery`) | 0 | 0, 128 mV | 0, 129 mV | 0, 151 mV | lockup |
+| lockup: bit errors, margin (`lockup_recovery`) | 0 | 0, 124.8 mV | 0, 127.5 mV | 0, 121.2 mV | lockup |
 | lockup: watchdog count, against 151 us for 16 modulated bits | | 203.5 us | 225.4 us | 184.2 us | lockup |
-| 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 36 mV | 0, 48 mV | 0, 39 mV | modulated_run |
-| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 131 mV | 0, 133 mV | 0, 154 mV | modulated_run |
+| 16 modulated bits then 1s at 5 %, thr = 00: bit errors, margin (`modulated_run_5pct`) | 0 | 0, 38.7 mV | 0, 48.1 mV | 0, 32.1 mV | modulated_run |
+| 16 modulated bits then 1s at 10 %, thr = 10: bit errors, margin (`modulated_run_10pct`) | 0 | 0, 129.2 mV | 0, 131.0 mV | 0, 125.0 mV | modulated_run |
 | Threshold error at `det`, 30 samples at tt: mean, sigma (`threshold_mismatch`) | 2 mV at 3 sigma | -0.165, 0.357 mV (30 samples) | | | threshold |
-| Model chain gain at 10 kHz less the transistors', receiving (`model_agreement`) | +-1 dB | -0.13 dB | +0.05 dB | -0.08 dB | model |
-| Model chain gain at 10 kHz less the transistors', restore parked (`model_agreement_parked`) | +-1 dB | -0.13 dB | -0.20 dB | -0.11 dB | model |
+| Model chain gain at 10 kHz less the transistors', receiving (`model_agreement`) | +-1 dB | -0.16 dB | +0.04 dB | -0.08 dB | model |
+| Model chain gain at 10 kHz less the transistors', restore parked (`model_agreement_parked`) | +-1 dB | -0.12 dB | -0.20 dB | -0.11 dB | model |
 | Model bit errors in 10,000 bits at 10 %, thr = 10, and smallest margin (`model_ber_10pct`) | 0 | 0, 145 mV | 0, 154 mV | 0, 137 mV | model_ber |
 | Model bit errors in 10,000 bits at 5 %, thr = 00, and smallest margin (`model_5pct`, stretch) | 0 | 0, 44 mV | 0, 54 mV | 0, 38 mV | model_ber |
+| Model bit errors in 10,000 bits at 150 mVpk, 10 %, thr = 00, `sens` high, and smallest margin (`model_sens_150mv`) | 0 | 0, 44.1 mV | 0, 53.4 mV | 0, 34.2 mV | model_ber |
+| Model time `field` is high in 1 ms of idle with `sens` high and noise (`model_sens_idle`) | 0 us | 0 us | 0 us | 0 us | model_ber |
 | Correlator testbench failures over 50 model streams, 4,921 bits checked (`logic_bench`) | 0 | 0 | | | logic |
 | Correlator outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic |
 | Correlator worst setup slack, slow corner, 5 % derate (`flow_setup`) | 0 ns | 9.38 ns | | | flow |
 | Correlator worst hold slack, fast corner, 5 % derate (`flow_hold`) | 0 ns | 0.202 ns | | | flow |
 | Correlator routing, DRC, antenna and electrical violations (`flow_routed`) | 0 | 0 | | | flow |
 
+The second burst of the range testbench at ss_cold decodes with only 6.4 mV of margin, because `det` stands 1.1 mV below the 1.62 V supply and its step gain falls to 0.09 there. The 4 ns step reads the tank 3 % high (1.50 Vpk at `rf_in`, against 1.48 Vpk at 2 ns, where the margin was 64.2 mV), so the burst is a little harder than 1.5 Vpk, but the range ends at that amplitude at ss_cold (see Range).
+
 A supply step of +-50 mV with 1 us edges during the pattern, at 150 us (restore parked) and at 202 us (restore active), leaves decode without a bit error at every corner, with a smallest margin of 100.7 mV against 140.0 mV without the step (scratch copies of decode with the step in its supply source, before rx_core was drawn). It is not a row, because it did not fail.
 
 The logic and flow rows run once, because no process corner bears on RTL and the flow times its own slow and fast Liberty corners. The correlator has 178 cells and 67 tap cells, 2,268 um2 of cells in a core of 4,723 um2. The planted faults `startup_device_deleted`, `gft_jz_reversed`, `restore_pair_swapped` and `field_reset_dropped` are each caught by `signoff run` in that run, and `pair_drains_crossed` by `signoff run signoff/rx_core.toml`.
 
-What is still open is listed in `signoff/pending`, which CI prints at the end of every run. The one open item is the slow supply ramp with the carrier on (`settle_ramp_carrier`, see Long runs).
+What is still open is listed in `signoff/pending`, which CI prints at the end of every run: the slow supply ramp with the carrier on (`settle_ramp_carrier`, see Long runs) and the data path's margin with `thr` = `00` after a modulated bit (`sens_data_margin`, see Long range).
 
 ## The drawn core
 
@@ -127,6 +135,12 @@ The same testbench also probes the main loop with the restore active. There the 
 
 `amp` less `vcm` at the operating point agrees within 0.3 mV both ways at every corner (`make gmin`), and the restore probe of the same runs gives the row's margins. The margin at the main loop's crossing with the restore active is therefore 86.8 and 88.1 degrees where it can be extracted, against 87.1 and 87.9 degrees with the restore parked (gft in the CI run above).
 
+## Range
+
+A patch near its reader sees far more than 300 mVpk at its coil. The `range` testbench sends the 16-bit pattern in two bursts through the coil, 0.7 Vpk and then 1.5 Vpk, both at 10 % index with `thr` = `10`, with a 20 us carrier gap between them. The rows `range_700mv` and `range_1500mv` hold each burst to no bit error at every corner (figures in the results table). In the gap `field` falls within 3.7 us of the carrier's end, and the settle logic is at rest for the last 10 us before the second burst, so the second burst starts as a fresh carrier arrival. While the carrier is off, `amp` rests at its upper rail and `rx_data` reads 0 with `field` low.
+
+`make range-edge` sends the pattern in one burst at 1.5, 1.75, 2, 2.5 and 3 Vpk at the three corners and prints the largest amplitude decoded at every corner, which is 1.5 Vpk (commit 4816620, 2 ns step, extracted rx_core). At 1.75 Vpk ss_cold reads every bit as the unmodulated carrier, tt decodes with a margin of -33.8 mV and ff_hot with 116 mV. From 2 Vpk on no corner decodes. `det` clips there. The follower's drain is on `vdd`, so once the modulated peak also lifts `det` to the supply, the step vanishes. At ss_cold `det` lies 1.4 mV below the 1.62 V supply at 1.5 Vpk and 0.3 mV below at 1.75 Vpk, where its step gain is 0.007 against 0.81 at 0.7 Vpk. `amp` also reaches the OTA's swing at 1.5 Vpk (1.74 V at tt, 1.91 V and 78 mV at ff_hot) without a bit error. At 3 Vpk the follower's gate swings from -2.2 to +3.7 V, beyond the device's 3.3 V rating (failure note "det reached the supply above 1.5 Vpk"). The coil amplitude decoded at every corner is therefore 300 mVpk to 1.5 Vpk with `sens` low. A linear gain step ahead of the follower, chosen while settle is closed at the carrier's arrival, is the cure if the range must grow.
+
 ## Long runs
 
 These run outside CI, each at the three corners, because they simulate more than 1 ms through the coil.
@@ -167,14 +181,16 @@ The `model` testbench compares the chain gain at 10 kHz, from the envelope at `r
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Chain gain, restore active, transistors and model | 14.59, 14.46 dB | 16.87, 16.92 dB | 11.34, 11.26 dB |
-| Chain gain, restore parked, transistors and model | 17.75, 17.62 dB | 17.83, 17.63 dB | 17.59, 17.48 dB |
+| Chain gain, restore active, transistors and model | 14.63, 14.47 dB | 16.89, 16.93 dB | 11.36, 11.28 dB |
+| Chain gain, restore parked, transistors and model | 17.75, 17.64 dB | 17.84, 17.64 dB | 17.61, 17.50 dB |
+| Field trips, rising, `sens` low and high | 95.2, 44.2 mV | 78.8, 36.5 mV | 114.9, 54.1 mV |
+| `model_ber`: smallest margin of the `sens` record at 150 mVpk (thr = 00) | 44.1 mV | 53.4 mV | 34.2 mV |
 | Restore gm, corner, pole | 14.3 nS, 15.2 kHz, 32.7 kHz | 10.9 nS, 10.1 kHz, 28.0 kHz | 18.2 nS, 22.2 kHz, 37.4 kHz |
 | Cf | 150.3 fF | 171.1 fF | 130.8 fF |
 | Noise at `det` (white estimate), at `amp` | 560 nV/rtHz, 3.48 mV | 489 nV/rtHz, 2.76 mV | 652 nV/rtHz, 4.40 mV |
 | `model_ber`: smallest margin at 10 % (thr = 10) and at 5 % (thr = 00) | 145, 44 mV | 154, 54 mV | 137, 38 mV |
 
-These figures come from `signoff sim signoff/prowl_wake.toml model` and `model_ber` at the three corners on commit a20d569, whose circuits and testbenches are those of these results. The bit errors of both benches are in the results table above.
+The chain gains, trips and `sens` margins come from the CI run of the results table (commit 8010ce8, 4 ns step). The other figures come from `signoff sim signoff/prowl_wake.toml model` and `model_ber` at the three corners on commit a20d569, at a 2 ns step; the CI run gives the same `model_ber` margins. The bit errors of both benches are in the results table above.
 
 Each `model_ber` record holds 10,000 bits with noise: an idle of 30 us to 1 ms before the first carrier, carrier arrival, a balanced stream with runs of 12 modulated bits, and a 150 us carrier gap. The row `model_5pct` is locked without a `thr` code, so the bench uses `thr` = `00` at 5 %, as the pin table advises, and says so. `make model-sweep` runs 10^6 bits at each corner over 250, 300 and 400 mVpk and 4, 5, 7 and 10 % index (83,336 bits a point) into `build/model_sweep/`. On commit a20d569 only 250 mVpk at 4 % showed bit errors: 23,328, 6,577 and 75,939 of 83,336 at tt, ss_cold and ff_hot. Every other point gave none, and at 300 mVpk and 4 % the smallest margins were 9.6, 18.6 and 0.7 mV.
 
@@ -264,7 +280,7 @@ The testbenches use `trim_os` = `1000`, `hys` = `10` and `thr` = `10`.
 
 ### Long range
 
-`field` rises when `det` stands a set level above `idle`. In settle_ctl that level is half the comparator's tail current across five offset bars on the `det` side of its pair, and the last bar is shorted while `field` is high, for hysteresis. With `sens` high a switch shorts the middle three bars, so the rising trip falls to about 44 mV. At 150 mVpk `det` rises 73, 77 and 69 mV above `idle` at tt, ss_cold and ff_hot (mean over 60 to 74 us in the `decode_sens` runs below), which leaves 29, 41 and 15 mV above the rising trip. The switch is 3 um long, and its on-resistance (about 30 kohm) is part of that trip. With `sens` low the switch is off, and the trips are those that every other row runs with. The data path does not change, and `thr` = `00` gives the largest margin to a step of about 170 to 200 mV at `amp`.
+`field` rises when `det` stands a set level above `idle`. In settle_ctl that level is half the comparator's tail current across five offset bars on the `det` side of its pair, and the last bar is shorted while `field` is high, for hysteresis. With `sens` high a switch shorts the middle three bars, so the rising trip falls to about 44 mV. At 150 mVpk `det` rises 73, 77 and 69 mV above `idle` at tt, ss_cold and ff_hot (mean over 60 to 74 us in `decode_sens` runs at a 2 ns step), which leaves 29, 41 and 15 mV above the rising trip. The switch is 3 um long, and its on-resistance (about 30 kohm) is part of that trip. With `sens` low the switch is off, and the trips are those that every other row runs with. The data path does not change, and `thr` = `00` gives the largest margin to a step of about 170 to 200 mV at `amp`.
 
 | Trip, `det` less `idle` | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -277,11 +293,11 @@ The trips come from `signoff sim signoff/prowl_wake.toml field_trip --corner tt,
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `sens_trip`: rising trip with `sens` high, 30 samples at tt | mean less and plus 3 sigma within 35 to 55 mV | 38.0, 51.7 mV (mean 44.9 mV, sigma 2.27 mV) | `signoff sim signoff/prowl_wake.toml field_trip --corner tt --samples 30` |
-| `decode_sens`: bit errors at 150 mVpk and 10 %, `thr` = `00`, `sens` high | 0 at every corner | 0, 0, 0 (tt, ss_cold, ff_hot) | `signoff sim signoff/prowl_wake.toml decode --corner tt,ss_cold,ff_hot` |
-| `decode_sens`: smallest level-to-trip margin | | 40.4, 49.3, 32.8 mV | the same |
+| `sens_trip`: rising trip with `sens` high, 30 samples at tt | mean less and plus 3 sigma within 35 to 55 mV | 38.0, 51.7 mV (mean 44.9 mV, sigma 2.27 mV) | `signoff sim signoff/prowl_wake.toml field_trip --corner tt --samples 30`, and the CI run |
+| `decode_sens`: bit errors at 150 mVpk and 10 %, `thr` = `00`, `sens` high | 0 at every corner | 0, 0, 0 (tt, ss_cold, ff_hot) | the CI run of the results table |
+| `decode_sens`: smallest level-to-trip margin | | 40.1, 49.1, 25.7 mV | the same, at a 4 ns step (40.4, 49.3 and 32.8 mV at 2 ns) |
 
-`decode_sens` runs with the extracted rx_core. At ff_hot the margin is set by the modulated level, because the detector's conversion gain at 150 mVpk is about 0.65 there. At tt and ss_cold it is set by the unmodulated bits that follow a modulated one (see the failure note "The slicer's switching kicks vcm, and the restore overshoots").
+`decode_sens` runs with the extracted rx_core. At ff_hot the margin is set by the modulated level, because the detector's conversion gain at 150 mVpk is about 0.65 there. At tt and ss_cold it is set by the unmodulated bits that follow a modulated one (see the failure note "The slicer's switching kicks vcm, and the restore overshoots"). The slicer's reference device returns its channel charge to `vth` at each decision, `vth` is decoupled to `vcm`, and the kick on `vcm` comes back ten times larger on `amp`. The restore, enabled again during the undershoot that follows each modulated bit, integrates it and leaves `amp` above `vcm` for the next bits. Two trials on bias_ref (`vth` decoupled to `vss`, 4 pF on `vcm`) did not raise the smallest margin, so the item stands in `signoff/pending` as `sens_data_margin`. At 200 mVpk and ff_hot with `sens` high the margin is 52.7 mV (2 ns step), not a few millivolts.
 
 Over 30 samples at ss_cold and at ff_hot the rising trip with `sens` high has a mean less 3 sigma of 29.9 mV and a mean plus 3 sigma of 61.3 mV (the same testbench with `--corner ss_cold,ff_hot --samples 30`). The row holds it at tt alone, where signoff takes its samples. The falling trip with `sens` high stays above the level at which `det` rests without carrier (2.1 mV above `idle`, sigma 4.3 mV over the samples at tt) by more than 5 sigma, so `field` falls when the carrier goes.
 
@@ -313,6 +329,33 @@ ngspice's default gmin (1e-12 S) is kept. At ss_cold the pseudo-resistor in bb_f
 | ss with 85 C | 1e-15 S | -0.0064 mV | 85.63 degrees at 228 kHz |
 
 At ss_cold with gmin at 1e-15 only femtoampere conductances remain at `sum`, so T at 1 mHz is not yet real and the extractor refuses the run. The operating point agrees both ways, so the default stays.
+
+## Testbenches and their processor time
+
+signoff runs each testbench at every corner and at every `at` of its rows, and each planted fault runs its testbench again. `.ci/run` prints, after `make test`, the minutes of each testbench with its faults (`python3 -m prowl_wake.cpu_time`), read from signoff's run folders. A run holds one core from the moment its log is opened until its end, so the time between the log's birth and its last change is the run's processor time, a little more where the machine is busy. The table comes from the CI run of the results table (commit 8010ce8, 1,243 s on 8 cores).
+
+| Testbench | Runs in CI, faults included | Processor minutes | Rows |
+|---|---|---|---|
+| modulated_run | 6 (two rows at 3 corners) | 23.7 | modulated_run_5pct, modulated_run_10pct |
+| model | 3 | 18.4 | model_agreement, model_agreement_parked |
+| model_ber | 13 (two `at` at 3 corners, the fault `restore_pair_swapped` at 3, and the block runs) | 18.4 | model_5pct, model_ber_10pct, model_ber_length, model_sens_150mv, model_sens_length, model_sens_idle |
+| lockup | 3 | 17.6 | lockup_recovery |
+| decode | 6 (300 mVpk and 150 mVpk at 3 corners) | 16.8 | decode_tt, decode_corners, supply_current, field_power_up, baseline_idle, decode_sens |
+| range | 3 | 14.8 | range_700mv, range_1500mv |
+| logic | 6 (the bench and the fault `field_reset_dropped`, each with its block runs) | 6.7 | logic_bench, logic_reset |
+| drift | 3 | 6.6 | carrier_drift |
+| detector | 3 | 5.1 | detector_gain |
+| threshold | 30 | 4.3 | threshold_mismatch |
+| gft | 9 (3 corners, the fault `gft_jz_reversed` and its clean run) | 3.0 | loop_stability, gft_reconstruction, pm_extracted |
+| flow | 1 | 2.5 (wall time of a run on several cores) | flow_setup, flow_hold, flow_routed |
+| field_trip | 30 | 2.0 | sens_trip |
+| history | 3 | 1.2 | baseline_recovery |
+| gft_restore | 6 | 1.1 | restore_loop_stability |
+| startup | 8 (3 corners, the fault `startup_device_deleted`) | 0.3 | startup |
+| rx_core's configuration (core_hysteresis, DRC, LVS, extraction, its fault) | 13 | 0.5 | core_hysteresis |
+| Sum | | 143.0 | |
+
+The sum stays within the 160 processor minutes that let a machine with 2 cores finish CI within its 120 minutes. `.ci/run` also prints the processor time of every process of `make test`, which was 128.7 minutes of user time and 1.3 of system time in that run, less than the sum because a busy machine stretches the wall time of each run. The carrier testbenches cost half of what they did at 2 ns (see Simulation settings), and the `sens` records of the model share the block runs of the 10 % record, which are most of a `model_ber` run.
 
 ## Tools
 

@@ -72,9 +72,14 @@ Every figure is given over the three corners of the specification: tt (1.8 V, 27
 | Supply current, listening (idle) | 7.2 | 9.6 | 12.9 | uA | extracted core | decode |
 | Supply current, receiving | 7.8 | 9.9 | 13.0 | uA | extracted core | decode |
 | Bit errors, 16-bit pattern at 300 mVpk and 10 % | 0 | 0 | 0 | bits | extracted core | decode |
-| Smallest distance from a level of `amp` to a trip point | 126 | 128 | 150 | mV | extracted core | decode |
-| Chain delay, carrier step to `rx_data` | 1.65 | 1.78 | 1.81 | us | extracted core | decode |
-| Detector step gain at 300 mVpk | 0.756 | 0.768 | 0.768 | | extracted core | detector |
+| Smallest distance from a level of `amp` to a trip point | 120.7 | 126.1 | 128.2 | mV | extracted core | decode |
+| Bit errors at 150 mVpk and 10 %, `thr` = `00`, `sens` high | 0 | 0 | 0 | bits | extracted core | decode |
+| Smallest distance to a trip point at 150 mVpk, `sens` high | 25.7 | 40.1 | 49.1 | mV | extracted core | decode |
+| Bit errors at 0.7 and at 1.5 Vpk, 10 % | 0 | 0 | 0 | bits | extracted core | range |
+| Carrier threshold of `field`, rising, `sens` low | 78.7 | 95.1 | 114.7 | mV above rest | schematic | field_trip |
+| Carrier threshold of `field`, rising, `sens` high | 36.2 | 44.1 | 53.9 | mV above rest | schematic | field_trip |
+| Chain delay, carrier step to `rx_data` | 1.67 | 1.81 | 1.84 | us | extracted core | decode |
+| Detector step gain at 300 mVpk | 0.758 | 0.770 | 0.770 | | extracted core | detector |
 | Reference start-up, worst of 1 us ramp, 1 ms ramp and zero-current start | 5.9 | 6.3 | 7.3 | us | extracted core | startup |
 | Slicer hysteresis at `amp`, `hys` = `10` | 77.4 | 85.6 | 94.0 | mV | rx_core alone | core_hysteresis |
 | Threshold error at `det`, mean and sigma over 300 mismatch samples, untrimmed | | -0.219, 0.389 | | mV | extracted core, tt only | threshold |
@@ -134,6 +139,12 @@ The table comes from `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_col
 ![decode at tt](datasheet_decode.png)
 
 The plot shows the decode testbench at tt. The supply ramps in 1 us, the carrier starts at 25 us and the pattern 0111 1010 0001 0110 follows from 75 us.
+
+## Long range and overload
+
+With `sens` high, `field` rises once `det` stands about 44 mV above its rest (36 to 54 mV over the corners) instead of about 95 mV, so the receiver finds a carrier of 150 mVpk. Set `thr` = `00` with it, and change `sens` only while `field` is low. Over 30 mismatch samples at tt the rising threshold lies within 38.0 and 51.7 mV at mean less and plus 3 sigma. The margin to a trip point at 150 mVpk is 25.7 mV at ff_hot, where the detector's conversion gain at this amplitude is about 0.65.
+
+With `sens` low the receiver decodes coil amplitudes up to 1.5 Vpk at every corner. Above that `det` reaches the supply at ss_cold and the modulation is lost: at 1.75 Vpk every bit reads unmodulated at ss_cold, and from 2 Vpk on no corner decodes (`make range-edge`, 2 ns step, extracted core). At 1.5 Vpk and ss_cold the margin is 6.4 mV in the CI run. At 3 Vpk the follower's gate swings beyond its 3.3 V rating, so limit the coil's swing at the board if the reader can come that close.
 
 ## Threshold error
 
