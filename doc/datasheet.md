@@ -195,7 +195,9 @@ rx_core (the OTA and the slicer) measures 21,593 um2. Its input pair and the sli
 
 | Figures | Run |
 |---|---|
-| Electrical characteristics, decoding and loop-gain plots, restore loop, model rows, correlator rows | `make test` (`signoff run signoff/prowl_wake.toml`, as CI runs it) on commit 2b4c50b |
+| Electrical characteristics, long range and overload, restore loop, model rows, correlator rows | `.ci/run` on a fresh clone of commit 8010ce8 (`signoff run` on each configuration, carrier testbenches at a 4 ns step) |
+| Decoding and loop-gain plots, supply current and start-up in the table | `make test` on commit 2b4c50b, at a 2 ns step, whose circuits differ only by the `sens` switch and the larger field comparator pair of settle_ctl |
+| Range edge | `make range-edge` on commit 4816620, at a 2 ns step |
 | Slicer hysteresis, layout area, DRC and LVS | `signoff run signoff/rx_core.toml` in the same run |
 | GFT table | `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_cold,ff_hot`, whose margins equal the CI run's |
 | Threshold histogram | `make threshold-300` |
