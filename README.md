@@ -1,6 +1,6 @@
 # prowl-wake
 
-prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block. A settle controller holds the AC-coupled stage in reset at power-up until the detector and the supply are at rest, and again when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point. A watchdog in the settle controller resets the stage once more if `rx_data` reads modulated for longer than any legal run, which a fast step of the carrier can otherwise cause.
+prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block. A settle controller holds the AC-coupled stage in reset at power-up until the detector and the supply are at rest, and again when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point. A watchdog in the settle controller resets the stage once more if `rx_data` reads modulated for longer than any legal run, which a fast step of the carrier can otherwise cause. A static pin `sens` lowers the carrier threshold for a long-range mode down to 150 mVpk, and the receiver decodes up to 1.5 Vpk at the coil.
 
 A wake-pattern correlator in SystemVerilog (`rtl/wake_corr.sv`) follows the receiver and raises `wake` when a programmed 16-bit pattern arrives, and a behavioural model in Python (`prowl_wake/model.py`), whose parameters come from block runs at each corner, carries the long bit-error records. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for the whole IP.
 
