@@ -1,6 +1,6 @@
 # prowl-wake
 
-prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block. A settle controller holds the AC-coupled stage in reset at power-up until the detector and the supply are at rest, and again when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point. A watchdog in the settle controller resets the stage once more if `rx_data` reads modulated for longer than any legal run, which a fast step of the carrier can otherwise cause. A static pin `sens` lowers the carrier threshold for a long-range mode down to 150 mVpk, and the receiver decodes up to 1.5 Vpk at the coil.
+prowl-wake is a 13.56 MHz ASK wake-up receiver for a wearable patch chip, designed in SKY130 at transistor level. It turns the tag coil's voltage into a bit stream (`rx_data`) at 106 kb/s, down to 10 % modulation index and 300 mVpk coil amplitude, from a 1.62 to 1.98 V supply at -20 to 85 C, and draws under 30 uA. A native-NMOS peak follower detects the envelope, a capacitive-feedback folded-cascode OTA amplifies it ten times, and a hysteretic slicer compares the result with a threshold `vth` taken from the same resistor string as the amplifier's reference `vcm`. A beta-multiplier reference with start-up biases every block. A settle controller holds the AC-coupled stage in reset at power-up until the detector and the supply are at rest, and again when the carrier arrives. While the carrier is present, a baseline restore pulls `amp` back to `vcm` during every unmodulated bit, so neither the data nor a slow drift of the carrier or the supply moves the slicing point. A watchdog in the settle controller resets the stage once more if `rx_data` reads modulated for longer than any legal run, which a fast step of the carrier can otherwise cause. A static pin `sens` lowers the carrier threshold for a long-range mode down to 150 mVpk, and the receiver decodes up to 1.5 Vpk at the coil at tt, ss_cold and ff_hot.
 
 A wake-pattern correlator in SystemVerilog (`rtl/wake_corr.sv`) follows the receiver and raises `wake` when a programmed 16-bit pattern arrives, and a behavioural model in Python (`prowl_wake/model.py`), whose parameters come from block runs at each corner, carries the long bit-error records. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for the whole IP.
 
@@ -66,7 +66,7 @@ A supply step of +-50 mV with 1 us edges during the pattern, at 150 us (restore 
 
 The logic and flow rows run once, because no process corner bears on RTL and the flow times its own slow and fast Liberty corners. The correlator has 178 cells and 67 tap cells, 2,268 um2 of cells in a core of 4,723 um2. The planted faults `startup_device_deleted`, `gft_jz_reversed`, `restore_pair_swapped` and `field_reset_dropped` are each caught by `signoff run` in that run, and `pair_drains_crossed` by `signoff run signoff/rx_core.toml`.
 
-What is still open is listed in `signoff/pending`, which CI prints at the end of every run: the slow supply ramp with the carrier on (`settle_ramp_carrier`, see Long runs) and the data path's margin with `thr` = `00` after a modulated bit (`sens_data_margin`, see Long range).
+What is still open is listed in `signoff/pending`, which CI prints at the end of every run: the slow supply ramp with the carrier on (`settle_ramp_carrier`, see Long runs), the data path's margin with `thr` = `00` after a modulated bit (`sens_data_margin`, see Long range), and 1.5 Vpk at 1.62 V and 85 C (`range_1500mv_low_supply`, see Range).
 
 ## The drawn core
 
@@ -118,7 +118,7 @@ Every figure below comes from the netlists of these results (extracted rx_core):
 | decode: `amp` less `vcm` at 24 us, before the pattern and at the end | 0.5, -1.8, 40.9 mV | 0.1, 0.2, 18.5 mV | -0.4, 0.7, 17.0 mV | 1.0, -8.2, 6.3 mV |
 | Threshold error at `det`, nominal, and hysteresis at `amp` | 0.15 mV, 90.9 mV | -0.40 mV, 92.3 mV | 0.23 mV, 93.1 mV | -0.53 mV, 116.7 mV |
 
-No block stopped working and no row was missed at a crossing, so no crossing corner was added to CI. The detector's step gain comes closest to its budget of 0.72, at 0.724 for 245 mVpk at ss_hot. In the decode waveforms of the four runs (written by the testbench into its run folder), `amp` dips up to about 120 mV below `vcm` after each modulated bit and the restore brings it back within about 20 us, and every bit lies on its side of the trip points. At ss_hot `amp` is still 41 mV above `vcm` 23 us after the last modulated bit, and the smallest margin there is 110.5 mV.
+No block stopped working and no row was missed in these runs, so no crossing corner was added to CI. The range testbench was not run at the crossings (see Range). The detector's step gain comes closest to its budget of 0.72, at 0.724 for 245 mVpk at ss_hot. In the decode waveforms of the four runs (written by the testbench into its run folder), `amp` dips up to about 120 mV below `vcm` after each modulated bit and the restore brings it back within about 20 us, and every bit lies on its side of the trip points. At ss_hot `amp` is still 41 mV above `vcm` 23 us after the last modulated bit, and the smallest margin there is 110.5 mV.
 
 ## Loops with the restore active
 
@@ -139,7 +139,7 @@ The same testbench also probes the main loop with the restore active. There the 
 
 A patch near its reader sees far more than 300 mVpk at its coil. The `range` testbench sends the 16-bit pattern in two bursts through the coil, 0.7 Vpk and then 1.5 Vpk, both at 10 % index with `thr` = `10`, with a 20 us carrier gap between them. The rows `range_700mv` and `range_1500mv` hold each burst to no bit error at every corner (figures in the results table). In the gap `field` falls within 3.7 us of the carrier's end, and the settle logic is at rest for the last 10 us before the second burst, so the second burst starts as a fresh carrier arrival. While the carrier is off, `amp` rests at its upper rail and `rx_data` reads 0 with `field` low.
 
-`make range-edge` sends the pattern in one burst at 1.5, 1.75, 2, 2.5 and 3 Vpk at the three corners and prints the largest amplitude decoded at every corner, which is 1.5 Vpk (commit 4816620, 2 ns step, extracted rx_core). At 1.75 Vpk ss_cold reads every bit as the unmodulated carrier, tt decodes with a margin of -33.8 mV and ff_hot with 116 mV. From 2 Vpk on no corner decodes. `det` clips there. The follower's drain is on `vdd`, so once the modulated peak also lifts `det` to the supply, the step vanishes. At ss_cold `det` lies 1.4 mV below the 1.62 V supply at 1.5 Vpk and 0.3 mV below at 1.75 Vpk, where its step gain is 0.007 against 0.81 at 0.7 Vpk. `amp` also reaches the OTA's swing at 1.5 Vpk (1.74 V at tt, 1.91 V and 78 mV at ff_hot) without a bit error. At 3 Vpk the follower's gate swings from -2.2 to +3.7 V, beyond the device's 3.3 V rating (failure note "det reached the supply above 1.5 Vpk"). The coil amplitude decoded at every corner is therefore 300 mVpk to 1.5 Vpk with `sens` low. A linear gain step ahead of the follower, chosen while settle is closed at the carrier's arrival, is the cure if the range must grow.
+`make range-edge` sends the pattern in one burst at 1.5, 1.75, 2, 2.5 and 3 Vpk at the three corners and prints the largest amplitude decoded at every corner, which is 1.5 Vpk (commit 4816620, 2 ns step, extracted rx_core). At 1.75 Vpk ss_cold reads every bit as the unmodulated carrier, tt decodes with a margin of -33.8 mV and ff_hot with 116 mV. From 2 Vpk on no corner decodes. `det` clips there. The follower's drain is on `vdd`, so once the modulated peak also lifts `det` to the supply, the step vanishes. At ss_cold `det` lies 1.4 mV below the 1.62 V supply at 1.5 Vpk and 0.3 mV below at 1.75 Vpk, where its step gain is 0.007 against 0.81 at 0.7 Vpk. `amp` also reaches the OTA's swing at 1.5 Vpk (1.74 V at tt, 1.91 V and 78 mV at ff_hot) without a bit error. At 3 Vpk the follower's gate swings from -2.2 to +3.7 V, beyond the device's 3.3 V rating (failure note "det reached the supply above 1.5 Vpk"). The coil amplitude decoded at every corner is therefore 300 mVpk to 1.5 Vpk with `sens` low. At 1.62 V and 85 C, on slow and on fast transistors, 1.5 Vpk fails to decode. A linear gain step ahead of the follower, chosen while settle is closed at the carrier's arrival, is the cure if the range must grow.
 
 ## Long runs
 

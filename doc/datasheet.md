@@ -61,6 +61,8 @@ A native-NMOS source follower (env_det) charges a hold capacitor on the carrier'
 | Bit rate | | 106 | | kb/s |
 | Coil at the testbenches | | L = 1 uH, C = 135.6 pF, Q = 20 | | |
 
+The 1500 mVpk maximum holds at tt, ss_cold and ff_hot. At 1.62 V it does not hold at every corner: 1.5 Vpk fails to decode at 85 C on slow and on fast transistors.
+
 The 5 % index with `thr` = `00` is decoded by the transistor-level testbench of 16 modulated bits and by the behavioural model, but it is not a guaranteed condition.
 
 ## Electrical characteristics
@@ -105,7 +107,7 @@ The chain gain from the envelope at `rf_in` to `amp` at 10 kHz, and the model's 
 
 Choose Voff near half the step that a modulated bit makes at `amp`: 390 mV at 10 % and 205 mV at 5 % at the lowest amplitude, so `thr` = `10` for 10 % and `00` for 5 %.
 
-`trim_os[3:0]` moves both trip points together. `trim_os3` selects the direction and `trim_os2` to `trim_os0` the magnitude, in binary weights, and `1000` adds exactly nothing. At tt, code `0111` raises the threshold at `det` by 2.70 mV and `1111` lowers it by 2.70 mV, and `0001` moves it by about 0.2 mV (scratch copies of the threshold testbench at those codes, extracted core). The untrimmed 3-sigma error is 1.17 mV, so trimming is not needed to meet the 2 mV limit.
+`trim_os[3:0]` moves both trip points together. `trim_os3` selects the direction and `trim_os2` to `trim_os0` the magnitude, in binary weights, and `1000` adds exactly nothing. At tt, code `0111` raises the threshold at `det` by 2.70 mV and `1111` lowers it by 2.70 mV (scratch copies of the threshold testbench at those codes, extracted core), and `0001` moves it by a seventh of that, about 0.39 mV. The untrimmed 3-sigma error is 1.17 mV, so trimming is not needed to meet the 2 mV limit.
 
 ## Power-up and carrier arrival
 
@@ -144,7 +146,7 @@ The plot shows the decode testbench at tt. The supply ramps in 1 us, the carrier
 
 With `sens` high, `field` rises once `det` stands about 44 mV above its rest (36 to 54 mV over the corners) instead of about 95 mV, so the receiver finds a carrier of 150 mVpk. Set `thr` = `00` with it, and change `sens` only while `field` is low. Over 30 mismatch samples at tt the rising threshold lies within 38.0 and 51.7 mV at mean less and plus 3 sigma. The margin to a trip point at 150 mVpk is 25.7 mV at ff_hot, where the detector's conversion gain at this amplitude is about 0.65.
 
-With `sens` low the receiver decodes coil amplitudes up to 1.5 Vpk at every corner. Above that `det` reaches the supply at ss_cold and the modulation is lost: at 1.75 Vpk every bit reads unmodulated at ss_cold, and from 2 Vpk on no corner decodes (`make range-edge`, 2 ns step, extracted core). At 1.5 Vpk and ss_cold the margin is 6.4 mV in the CI run. At 3 Vpk the follower's gate swings beyond its 3.3 V rating, so limit the coil's swing at the board if the reader can come that close.
+With `sens` low the receiver decodes coil amplitudes up to 1.5 Vpk at tt, ss_cold and ff_hot. At 1.62 V and 85 C, on slow and on fast transistors, 1.5 Vpk fails to decode. Above 1.5 Vpk `det` reaches the supply at ss_cold and the modulation is lost: at 1.75 Vpk every bit reads unmodulated at ss_cold, and from 2 Vpk on no corner decodes (`make range-edge`, 2 ns step, extracted core). At 1.5 Vpk and ss_cold the margin is 6.4 mV in the CI run. At 3 Vpk the follower's gate swings beyond its 3.3 V rating, so limit the coil's swing at the board if the reader can come that close.
 
 ## Threshold error
 
@@ -201,7 +203,7 @@ rx_core (the OTA and the slicer) measures 21,593 um2. Its input pair and the sli
 | Slicer hysteresis, layout area, DRC and LVS | `signoff run signoff/rx_core.toml` in the same run |
 | GFT table | `signoff sim signoff/prowl_wake.toml gft --corner tt,ss_cold,ff_hot`, whose margins equal the CI run's |
 | Threshold histogram | `make threshold-300` |
-| Offset trim steps | scratch copies of the threshold testbench at trim codes `0111`, `1111` and `0001`, tt |
+| Offset trim steps | scratch copies of the threshold testbench at trim codes `0111` and `1111`, tt |
 | Bit-error plot | `make model-sweep` on commit a20d569, whose model and circuits are those of this release |
 | Correlator's timing and size | the flow testbench in the same `make test` run |
 

@@ -23,4 +23,4 @@ The follower's gate swings from -2.2 to +3.7 V at 3 Vpk, so its gate-to-drain vo
 
 ## Status
 
-Not fixed. Both range rows are met at every corner, so the circuit was left as it is, and the largest coil amplitude decoded at every corner is 1.5 Vpk. The cure named in the architecture's section "Range" is a linear gain step ahead of the follower, chosen while settle is closed at the carrier's arrival. A junction clamp at `rf_in` is ruled out there, because it drifts about -4 mV/C for two junctions.
+Not fixed. Both range rows are met at tt, ss_cold and ff_hot, and the largest coil amplitude decoded at those corners is 1.5 Vpk. At 1.62 V and 85 C, on slow and on fast transistors, 1.5 Vpk fails to decode for the same cause, `det` at the supply: every modulated bit reads as the unmodulated carrier. The circuit is not mended for it, and the case stands in `signoff/pending` as `range_1500mv_low_supply`. The cure named in the architecture's section "Range" is a linear gain step ahead of the follower, chosen while settle is closed at the carrier's arrival. A junction clamp at `rf_in` is ruled out there, because it drifts about -4 mV/C for two junctions.
